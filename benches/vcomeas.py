@@ -1,0 +1,332 @@
+#!/usr/bin/env python3
+"""Figures of the VCO benches, measured from the tables that the decks write with wrdata."""
+
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+# table input
+
+def read_table(path):
+    """Read a wrdata table written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such table")
+    with open(path) as handle:
+        lines = [line for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: too few lines")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: first column is not time")
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, {len(names)} expected")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
+        if any(math.isnan(value) or math.isinf(value) for value in values):
+            raise MeasureError(f"{path}:{number}: not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns["time"]
+    for before, after in zip(time, time[1:]):
+        if after < before:
+            raise MeasureError(f"{path}: time runs backwards at {after}")
+    return columns
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"no column {name}")
+    return table[name]
+
+
+# edges and windows
+
+def crossings(time, value, level, edge="rise", start=None, stop=None):
+    """Times at which value crosses level, linearly interpolated."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"unknown edge {edge}")
+    found = []
+    for k in range(1, len(time)):
+        v0, v1 = value[k - 1], value[k]
+        if edge == "rise" and not (v0 < level <= v1):
+            continue
+        if edge == "fall" and not (v0 > level >= v1):
+            continue
+        t = time[k - 1] + (time[k] - time[k - 1]) * (level - v0) / (v1 - v0)
+        if start is not None and t < start:
+            continue
+        if stop is not None and t > stop:
+            continue
+        found.append(t)
+    return found
+
+
+def first_crossing(time, value, level, edge, after=None):
+    edges = crossings(time, value, level, edge, start=after)
+    if not edges:
+        raise MeasureError(f"no {edge} through {level} after {after}")
+    return edges[0]
+
+
+def last_crossing(time, value, level, edge, before=None):
+    edges = crossings(time, value, level, edge, stop=before)
+    if not edges:
+        raise MeasureError(f"no {edge} through {level} before {before}")
+    return edges[-1]
+
+
+def frequency(time, value, level, start, stop):
+    """Mean frequency over the whole periods between the rising edges inside the window."""
+    check_window(time, start, stop)
+    edges = crossings(time, value, level, "rise", start, stop)
+    if len(edges) < 3:
+        raise MeasureError(f"only {len(edges)} rising edges between {start} and {stop}")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def duty(time, value, level, start, stop):
+    """High time over period, in percent, over the whole periods inside the window."""
+    check_window(time, start, stop)
+    rises = crossings(time, value, level, "rise", start, stop)
+    falls = crossings(time, value, level, "fall", start, stop)
+    if len(rises) < 3:
+        raise MeasureError(f"only {len(rises)} rising edges between {start} and {stop}")
+    high = 0.0
+    for first, second in zip(rises, rises[1:]):
+        inside = [t for t in falls if first < t < second]
+        if len(inside) != 1:
+            raise MeasureError(f"{len(inside)} falling edges in the period at {first}")
+        high += inside[0] - first
+    return 100.0 * high / (rises[-1] - rises[0])
+
+
+def periods(time, value, level, start, stop):
+    edges = crossings(time, value, level, "rise", start, stop)
+    return [(first, second - first) for first, second in zip(edges, edges[1:])]
+
+
+def window_values(time, value, start, stop):
+    check_window(time, start, stop)
+    chosen = [v for t, v in zip(time, value) if start <= t <= stop]
+    if not chosen:
+        raise MeasureError(f"no points between {start} and {stop}")
+    return chosen
+
+
+def check_window(time, start, stop):
+    if not stop > start:
+        raise MeasureError(f"empty window {start} to {stop}")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start} to {stop} outside the run, {time[0]} to {time[-1]}")
+
+
+def value_at(time, value, at):
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at} is outside the run, {time[0]} to {time[-1]}")
+    for k in range(1, len(time)):
+        if time[k] >= at:
+            return interpolate(time, value, k, at)
+    return value[-1]
+
+
+def interpolate(time, value, k, at):
+    """Value at `at` on the segment that ends at point k."""
+    t0, t1 = time[k - 1], time[k]
+    if t1 == t0:
+        return value[k]
+    return value[k - 1] + (value[k] - value[k - 1]) * (at - t0) / (t1 - t0)
+
+
+def logic_level(time, value, at, vdd):
+    v = value_at(time, value, at)
+    if v > 0.7 * vdd:
+        return 1
+    if v < 0.3 * vdd:
+        return 0
+    raise MeasureError(f"{v:.3f} V at {at} is no logic level")
+
+
+def code_at(table, names, at, vdd):
+    """Binary code of the named columns, least significant first."""
+    time = column(table, "time")
+    return sum(logic_level(time, column(table, name), at, vdd) << k for k, name in enumerate(names))
+
+
+def mean(time, value, start, stop):
+    """Time average by the trapezoid rule."""
+    check_window(time, start, stop)
+    area = 0.0
+    for k in range(1, len(time)):
+        t0, t1 = max(time[k - 1], start), min(time[k], stop)
+        if t1 <= t0:
+            continue
+        area += 0.5 * (interpolate(time, value, k, t0) + interpolate(time, value, k, t1)) * (t1 - t0)
+    return area / (stop - start)
+
+
+# tuning curve
+
+def gain_ratio(vctrl, freq):
+    """Largest local gain over the smallest, from points in rising control order."""
+    if len(vctrl) != len(freq):
+        raise MeasureError("control and frequency lists differ in length")
+    if len(vctrl) < 3:
+        raise MeasureError("fewer than three points")
+    gains = []
+    for k in range(1, len(vctrl)):
+        step = vctrl[k] - vctrl[k - 1]
+        if step <= 0:
+            raise MeasureError(f"control does not rise at point {k}")
+        gain = (freq[k] - freq[k - 1]) / step
+        if gain <= 0:
+            raise MeasureError(f"gain {gain:.4g} at point {k} is not positive")
+        gains.append(gain)
+    return max(gains) / min(gains), gains
+
+
+def plateaus(time, value, least, tolerance=1e-3):
+    """Intervals, at least `least` long, over which value stays within tolerance."""
+    found = []
+    begin = 0
+    for k in range(1, len(time) + 1):
+        if k < len(time) and abs(value[k] - value[begin]) <= tolerance:
+            continue
+        if time[k - 1] - time[begin] >= least:
+            found.append((time[begin], time[k - 1], value[begin]))
+        begin = k
+    return found
+
+
+# noise
+
+def phase_noise_dbc(gain_hz_per_v, noise_v_per_rthz, offset_hz):
+    """L(f) = K^2 S_v / (2 f^2) for white or slowly varying control noise."""
+    if gain_hz_per_v <= 0 or noise_v_per_rthz <= 0 or offset_hz <= 0:
+        raise MeasureError("gain, noise and offset must be positive")
+    return 10.0 * math.log10(gain_hz_per_v ** 2 * noise_v_per_rthz ** 2 / (2.0 * offset_hz ** 2))
+
+
+# benches
+
+BAND = ["v(band0)", "v(band1)", "v(band2)"]
+
+
+def supply(table):
+    values = column(table, "v(vdd)")
+    return max(values)
+
+
+def search_figures(table):
+    time = column(table, "time")
+    vdd = supply(table)
+    half = vdd / 2
+    clk = column(table, "v(clk_out)")
+    pd_fall = last_crossing(time, column(table, "v(pd)"), half, "fall")
+    done = first_crossing(time, column(table, "v(done)"), half, "rise", after=pd_fall)
+    cycles = len(crossings(time, column(table, "v(ref_clk)"), half, "rise", pd_fall, done))
+    start, stop = done + 100e-9, done + 250e-9
+    low, high = min(window_values(time, clk, start, stop)), max(window_values(time, clk, start, stop))
+    return {
+        "cycles": cycles,
+        "freq_mhz": frequency(time, clk, half, start, stop) / 1e6,
+        "duty_pct": duty(time, clk, half, start, stop),
+        "swing_pct": 100.0 * (high - low) / vdd,
+        "code": code_at(table, BAND, stop, vdd),
+        "band_err": logic_level(time, column(table, "v(band_err)"), stop, vdd),
+    }
+
+
+def sweep_figures(table, least=30e-9, share=0.4):
+    """Each control plateau after done is measured over the last `share` of it."""
+    time = column(table, "time")
+    vdd = supply(table)
+    half = vdd / 2
+    clk = column(table, "v(clk_out)")
+    done = first_crossing(time, column(table, "v(done)"), half, "rise")
+    levels = [p for p in plateaus(time, column(table, "v(vsrc)"), least) if p[0] > done]
+    if len(levels) < 3:
+        raise MeasureError(f"{len(levels)} control plateaus after done")
+    vctrl, freq = [], []
+    for begin, end, _ in levels:
+        start = end - share * (end - begin)
+        vctrl.append(mean(time, column(table, "v(vctrl)"), start, end))
+        freq.append(frequency(time, clk, half, start, end) / 1e6)
+    ratio, _ = gain_ratio(vctrl, freq)
+    return {
+        "f_low_mhz": freq[0],
+        "f_high_mhz": freq[-1],
+        "gain_ratio": ratio,
+        "code": code_at(table, BAND, levels[-1][1], vdd),
+        "points": len(freq),
+    }, list(zip(vctrl, freq))
+
+
+def wake_figures(table, at=150e-9, settled=(400e-9, 600e-9), tolerance_pct=1.0):
+    time = column(table, "time")
+    vdd = supply(table)
+    half = vdd / 2
+    clk = column(table, "v(clk_out)")
+    enable = last_crossing(time, column(table, "v(pd)"), half, "fall")
+    final = frequency(time, clk, half, enable + settled[0], enable + settled[1])
+    cycles = periods(time, clk, half, enable, enable + settled[1])
+    if len(cycles) < 3:
+        raise MeasureError("the ring did not restart")
+    holding = [(begin, length) for begin, length in cycles if begin <= enable + at < begin + length]
+    if not holding:
+        raise MeasureError(f"no whole period around {at} after enable")
+    error = 100.0 * abs(1.0 / holding[0][1] - final) / final
+    settle = 0.0
+    for begin, length in cycles:
+        if abs(1.0 / length - final) / final * 100.0 > tolerance_pct:
+            settle = begin + length - enable
+    return {"error_pct": error, "settle_ns": settle * 1e9, "freq_mhz": final / 1e6}
+
+
+def pdcurrent_figures(table, start=4e-6, stop=5e-6):
+    time = column(table, "time")
+    vdd = supply(table)
+    rise = last_crossing(time, column(table, "v(pd)"), vdd / 2, "rise")
+    current = [-value for value in column(table, "i(vdd)")]
+    return {"idd_ua": mean(time, current, rise + start, rise + stop) * 1e6}
+
+
+FIGURES = {
+    "search": search_figures,
+    "wake": wake_figures,
+    "pdcurrent": pdcurrent_figures,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in FIGURES and argv[1] != "sweep":
+        print("usage: vcomeas.py search|sweep|wake|pdcurrent  (reads BENCH.dat here)", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    try:
+        table = read_table(f"{bench}.dat")
+        if bench == "sweep":
+            figures, points = sweep_figures(table)
+            for vctrl, freq in points:
+                print(f"  point vctrl {vctrl:.4f} V  f {freq:.2f} MHz")
+        else:
+            figures = FIGURES[bench](table)
+    except MeasureError as error:
+        print(f"vcomeas: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
