@@ -222,28 +222,50 @@ BAND = ["v(band0)", "v(band1)", "v(band2)"]
 
 
 def supply(table):
-    values = column(table, "v(vdd)")
-    return max(values)
+    return max(column(table, "v(vdd)"))
+
+
+def search_window(table, pd_fall, vdd, tail=(100e-9, 250e-9)):
+    """Figures of one search that starts where pd falls at pd_fall."""
+    time = column(table, "time")
+    half = vdd / 2
+    clk = column(table, "v(clk_out)")
+    done = first_crossing(time, column(table, "v(done)"), half, "rise", after=pd_fall)
+    cycles = len(crossings(time, column(table, "v(ref_clk)"), half, "rise", pd_fall, done))
+    start, stop = done + tail[0], done + tail[1]
+    level = window_values(time, clk, start, stop)
+    return {
+        "cycles": cycles,
+        "freq_mhz": frequency(time, clk, half, start, stop) / 1e6,
+        "duty_pct": duty(time, clk, half, start, stop),
+        "swing_pct": 100.0 * (max(level) - min(level)) / vdd,
+        "code": code_at(table, BAND, stop, vdd),
+        "band_err": logic_level(time, column(table, "v(band_err)"), stop, vdd),
+    }
 
 
 def search_figures(table):
     time = column(table, "time")
     vdd = supply(table)
-    half = vdd / 2
-    clk = column(table, "v(clk_out)")
-    pd_fall = last_crossing(time, column(table, "v(pd)"), half, "fall")
-    done = first_crossing(time, column(table, "v(done)"), half, "rise", after=pd_fall)
-    cycles = len(crossings(time, column(table, "v(ref_clk)"), half, "rise", pd_fall, done))
-    start, stop = done + 100e-9, done + 250e-9
-    low, high = min(window_values(time, clk, start, stop)), max(window_values(time, clk, start, stop))
-    return {
-        "cycles": cycles,
-        "freq_mhz": frequency(time, clk, half, start, stop) / 1e6,
-        "duty_pct": duty(time, clk, half, start, stop),
-        "swing_pct": 100.0 * (high - low) / vdd,
-        "code": code_at(table, BAND, stop, vdd),
-        "band_err": logic_level(time, column(table, "v(band_err)"), stop, vdd),
-    }
+    pd_fall = last_crossing(time, column(table, "v(pd)"), vdd / 2, "fall")
+    return search_window(table, pd_fall, vdd), []
+
+
+def research_figures(table):
+    """Two searches, the second after a power-down during which the supply moved."""
+    time = column(table, "time")
+    pd = column(table, "v(pd)")
+    low = min(column(table, "v(vdd)"))
+    falls = crossings(time, pd, low / 2, "fall")
+    if len(falls) != 2:
+        raise MeasureError(f"{len(falls)} enables, two expected")
+    figures = {}
+    for suffix, pd_fall in zip(("1", "2"), falls):
+        vdd = value_at(time, column(table, "v(vdd)"), pd_fall)
+        for name, value in search_window(table, pd_fall, vdd).items():
+            figures[name + suffix] = value
+        figures["vdd" + suffix] = vdd
+    return figures, []
 
 
 def sweep_figures(table, least=30e-9, share=0.4):
@@ -261,14 +283,19 @@ def sweep_figures(table, least=30e-9, share=0.4):
         start = end - share * (end - begin)
         vctrl.append(mean(time, column(table, "v(vctrl)"), start, end))
         freq.append(frequency(time, clk, half, start, end) / 1e6)
-    ratio, _ = gain_ratio(vctrl, freq)
-    return {
+    ratio, gains = gain_ratio(vctrl, freq)
+    lines = [f"point vctrl {v:.4f} V  f {f:.2f} MHz" for v, f in zip(vctrl, freq)]
+    lines += [f"gain {g:.1f} MHz/V" for g in gains]
+    figures = {
         "f_low_mhz": freq[0],
         "f_high_mhz": freq[-1],
         "gain_ratio": ratio,
+        "gain_min_mhz_per_v": min(gains),
+        "gain_max_mhz_per_v": max(gains),
         "code": code_at(table, BAND, levels[-1][1], vdd),
         "points": len(freq),
-    }, list(zip(vctrl, freq))
+    }
+    return figures, lines
 
 
 def wake_figures(table, at=150e-9, settled=(400e-9, 600e-9), tolerance_pct=1.0):
@@ -289,40 +316,54 @@ def wake_figures(table, at=150e-9, settled=(400e-9, 600e-9), tolerance_pct=1.0):
     for begin, length in cycles:
         if abs(1.0 / length - final) / final * 100.0 > tolerance_pct:
             settle = begin + length - enable
-    return {"error_pct": error, "settle_ns": settle * 1e9, "freq_mhz": final / 1e6}
+    figures = {
+        "error_pct": error,
+        "settle_ns": settle * 1e9,
+        "freq_mhz": final / 1e6,
+        "code": code_at(table, BAND, enable + settled[1], vdd),
+    }
+    return figures, []
 
 
 def pdcurrent_figures(table, start=4e-6, stop=5e-6):
+    """Mean supply current, taken well after pd rises so that the bias nodes have decayed."""
     time = column(table, "time")
     vdd = supply(table)
     rise = last_crossing(time, column(table, "v(pd)"), vdd / 2, "rise")
-    current = [-value for value in column(table, "i(vdd)")]
-    return {"idd_ua": mean(time, current, rise + start, rise + stop) * 1e6}
+    current = column(table, "idd")
+    return {"idd_ua": mean(time, current, rise + start, rise + stop) * 1e6}, []
 
 
 FIGURES = {
     "search": search_figures,
+    "research": research_figures,
+    "sweep": sweep_figures,
     "wake": wake_figures,
     "pdcurrent": pdcurrent_figures,
 }
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in FIGURES and argv[1] != "sweep":
-        print("usage: vcomeas.py search|sweep|wake|pdcurrent  (reads BENCH.dat here)", file=sys.stderr)
+    if len(argv) not in (2, 3) or argv[1] not in FIGURES:
+        print("usage: vcomeas.py BENCH [TABLE]  (BENCH is one of "
+              + ", ".join(sorted(FIGURES)) + "; TABLE defaults to $SIGNOFF_DIR/BENCH.dat)",
+              file=sys.stderr)
         return 2
     bench = argv[1]
+    if len(argv) == 3:
+        path = argv[2]
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = os.path.join(os.environ["SIGNOFF_DIR"], f"{bench}.dat")
+    else:
+        print("vcomeas: no table named and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
     try:
-        table = read_table(f"{bench}.dat")
-        if bench == "sweep":
-            figures, points = sweep_figures(table)
-            for vctrl, freq in points:
-                print(f"  point vctrl {vctrl:.4f} V  f {freq:.2f} MHz")
-        else:
-            figures = FIGURES[bench](table)
+        figures, lines = FIGURES[bench](read_table(path))
     except MeasureError as error:
         print(f"vcomeas: {error}", file=sys.stderr)
         return 1
+    for line in lines:
+        print(f"* {line}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
