@@ -325,21 +325,11 @@ def wake_figures(table, at=150e-9, settled=(400e-9, 600e-9), tolerance_pct=1.0):
     return figures, []
 
 
-def pdcurrent_figures(table, start=4e-6, stop=5e-6):
-    """Mean supply current, taken well after pd rises so that the bias nodes have decayed."""
-    time = column(table, "time")
-    vdd = supply(table)
-    rise = last_crossing(time, column(table, "v(pd)"), vdd / 2, "rise")
-    current = column(table, "idd")
-    return {"idd_ua": mean(time, current, rise + start, rise + stop) * 1e6}, []
-
-
 FIGURES = {
     "search": search_figures,
     "research": research_figures,
     "sweep": sweep_figures,
     "wake": wake_figures,
-    "pdcurrent": pdcurrent_figures,
 }
 
 

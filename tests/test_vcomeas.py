@@ -277,33 +277,6 @@ def test_wake_known_answer(tmp_path, tau):
     assert figures["code"] == 2
 
 
-def test_pdcurrent_known_answer(tmp_path):
-    time = grid(5.3e-6, 1e-9)
-    rise = 200e-9
-    idd = [100e-6 if t < rise else 1e-6 + 50e-6 * math.exp(-(t - rise) / 50e-9) for t in time]
-    columns = {
-        "time": time,
-        "v(vdd)": [VDD] * len(time),
-        "v(pd)": [step(t, rise, 0.0, VDD) for t in time],
-        "idd": idd,
-    }
-    table = vcomeas.read_table(write_table(tmp_path / "pdcurrent.dat", columns))
-    assert vcomeas.pdcurrent_figures(table)[0]["idd_ua"] == pytest.approx(1.0, rel=1e-3)
-
-
-def test_pdcurrent_too_short_fails(tmp_path):
-    time = grid(3e-6, 1e-9)
-    columns = {
-        "time": time,
-        "v(vdd)": [VDD] * len(time),
-        "v(pd)": [step(t, 200e-9, 0.0, VDD) for t in time],
-        "idd": [1e-6] * len(time),
-    }
-    table = vcomeas.read_table(write_table(tmp_path / "pdcurrent.dat", columns))
-    with pytest.raises(vcomeas.MeasureError):
-        vcomeas.pdcurrent_figures(table)
-
-
 def test_phase_noise_known_answer():
     # 520 MHz/V and 150 nV/sqrt(Hz) at 1 MHz give about -85 dBc/Hz
     assert vcomeas.phase_noise_dbc(520e6, 150e-9, 1e6) == pytest.approx(-85.1, abs=0.1)
