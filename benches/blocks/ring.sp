@@ -53,7 +53,7 @@ while index < 4
   let value = currents[index]
   alterparam iin = $&value
   reset
-  tran 5p 180n
+  tran 20p 180n
   let half = v(vdd)[0] / 2
   unlet tstart tstop tfall
   meas tran tstart when v(clk)=$&half rise=1 td=60n
@@ -73,21 +73,20 @@ let x = 1 / currents
 let y = 1 / freqs
 let xm = mean(x)
 let ym = mean(y)
-let slope = sum((x - xm) * (y - ym)) / sum((x - xm) * (x - xm))
+let slope = mean((x - xm) * (y - ym)) / mean((x - xm) * (x - xm))
 let intercept = ym - slope * xm
 let fmax = 1 / intercept
 let gain110 = slope * freqs[1] * freqs[1] / (110e-6 * 110e-6)
 
-echo "f80_mhz = $&freqs[0]"
-let f80 = freqs[0] / 1e6
-let f110 = freqs[1] / 1e6
-let f135 = freqs[2] / 1e6
-let f160 = freqs[3] / 1e6
+let f80_mhz = freqs[0] / 1e6
+let f110_mhz = freqs[1] / 1e6
+let f135_mhz = freqs[2] / 1e6
+let f160_mhz = freqs[3] / 1e6
 let fmax_mhz = fmax / 1e6
 let gain_mhz_per_ua = gain110 / 1e12
 let supply_ua = supply110 * 1e6
 let duty_pct = duty110 * 100
-print f80 f110 f135 f160 fmax_mhz gain_mhz_per_ua supply_ua duty_pct
+print f80_mhz f110_mhz f135_mhz f160_mhz fmax_mhz gain_mhz_per_ua supply_ua duty_pct
 .endc
 
 .end
