@@ -31,24 +31,107 @@ xdac 0 vbref b0 b1 b2 iout_dac vco_dac
 
 .control
 set num_threads=1
-let vsup = vddval[0]
+let vsup = vddval
 
-* transfer and gain
+* transfer and gain, 5 mV steps from 0.7 V so index 20 is 0.8 V
 dc vctrlsrc 0.7 1.3 5m
 let ivi = i(vvimeter)
 let gain = deriv(ivi)
-meas dc i08 find ivi at=0.8
-meas dc i10 find ivi at=1.0
-meas dc i12 find ivi at=1.2
-meas dc g08 find gain at=0.8
-meas dc g10 find gain at=1.0
-meas dc g12 find gain at=1.2
-meas dc gmax max gain from=0.8 to=1.2
-meas dc gmin min gain from=0.8 to=1.2
-echo "i_0v8_ua = $&{i08*1e6}"
-echo "i_1v0_ua = $&{i10*1e6}"
-echo "i_1v2_ua = $&{i12*1e6}"
-echo "g_0v8_uav = $&{g08*1e6}"
-echo "g_1v0_uav = $&{g10*1e6}"
-echo "g_1v2_uav = $&{g12*1e6}"
-echo "g_ratio = $&{gmax/gmin}"
+let i08 = ivi[20]*1e6
+let i10 = ivi[60]*1e6
+let i12 = ivi[100]*1e6
+let g08 = gain[20]*1e6
+let g10 = gain[60]*1e6
+let g12 = gain[100]*1e6
+let gratio = vecmax(gain[20,100])/vecmin(gain[20,100])
+echo "i_0v8_ua = $&i08"
+echo "i_1v0_ua = $&i10"
+echo "i_1v2_ua = $&i12"
+echo "g_0v8_uav = $&g08"
+echo "g_1v0_uav = $&g10"
+echo "g_1v2_uav = $&g12"
+echo "g_ratio = $&gratio"
+
+* bias at 1.0 V control
+alter vctrlsrc dc = 1.0
+op
+let iref = @m.xvi.xdiode.msky130_fd_pr__nfet_01v8[id]*1e6
+let isink = @m.xvi.xsink.msky130_fd_pr__nfet_01v8[id]*1e6
+let vbias = v(vbref)*1e3
+let vsrc = v(xvi.src)*1e3
+echo "i_ref_ua = $&iref"
+echo "i_sink_ua = $&isink"
+echo "vbref_mv = $&vbias"
+echo "vsrc_mv = $&vsrc"
+
+* band DAC codes at 1.0 V control
+foreach code 0 1 2 3 4 5 6 7
+  let c = $code
+  let v0 = (c - 2*floor(c/2))*vsup
+  let v1 = (floor(c/2) - 2*floor(c/4))*vsup
+  let v2 = floor(c/4)*vsup
+  alter vb0 dc = $&v0
+  alter vb1 dc = $&v1
+  alter vb2 dc = $&v2
+  op
+  let idac = i(vdacmeter)*1e6
+  echo "dac_ua_code$code = $&idac"
+end
+let unit = idac/7
+echo "dac_unit_ua = $&unit"
+
+* headroom at 1.2 V control, code 7, mirror input at 0.75 V
+alter vctrlsrc dc = 1.2
+alter vmirror dc = 0.75
+op
+let hin = 1e3*vsup
+let hin = min(hin, (@m.xvi.xin1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvi.xin1.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3)
+let hin = min(hin, (@m.xvi.xin2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvi.xin2.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3)
+let hin = min(hin, (@m.xvi.xin3.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvi.xin3.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3)
+let hin = min(hin, (@m.xvi.xin4.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvi.xin4.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3)
+let hin = min(hin, (@m.xvi.xin5.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvi.xin5.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3)
+let hin = min(hin, (@m.xvi.xin6.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvi.xin6.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3)
+let hin = min(hin, (@m.xvi.xin7.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvi.xin7.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3)
+let hin = min(hin, (@m.xvi.xin8.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvi.xin8.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3)
+let hsink = (@m.xvi.xsink.msky130_fd_pr__nfet_01v8[vds] - @m.xvi.xsink.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+let hdac = 1e3*vsup
+let hdac = min(hdac, (@m.xdac.xu0.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xu0.msky130_fd_pr__nfet_01v8[vdsat])*1e3)
+let hdac = min(hdac, (@m.xdac.xu1.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xu1.msky130_fd_pr__nfet_01v8[vdsat])*1e3)
+let hdac = min(hdac, (@m.xdac.xu2.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xu2.msky130_fd_pr__nfet_01v8[vdsat])*1e3)
+let hdac = min(hdac, (@m.xdac.xu3.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xu3.msky130_fd_pr__nfet_01v8[vdsat])*1e3)
+let hdac = min(hdac, (@m.xdac.xu4.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xu4.msky130_fd_pr__nfet_01v8[vdsat])*1e3)
+let hdac = min(hdac, (@m.xdac.xu5.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xu5.msky130_fd_pr__nfet_01v8[vdsat])*1e3)
+let hdac = min(hdac, (@m.xdac.xu6.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xu6.msky130_fd_pr__nfet_01v8[vdsat])*1e3)
+echo "headroom_input_mv = $&hin"
+echo "headroom_sink_mv = $&hsink"
+echo "headroom_dac_mv = $&hdac"
+
+* power-down, code 7, mirror input pulled to the supply
+* The leakage is summed over vsupply and vmirror because both stand for vdd in the core.
+alter ven dc = 0
+alter venb dc = $&vsup
+alter vmirror dc = $&vsup
+op
+let ipd = -(i(vsupply) + i(vmirror))*1e6
+let vclamp = v(vbref)*1e3
+echo "pd_current_ua = $&ipd"
+echo "pd_vbref_mv = $&vclamp"
+
+* wake from full power-down, en rises at 200 ns
+alter vctrlsrc dc = 1.0
+let vhold = vsup - 0.8
+alter vmirror dc = $&vhold
+save vbref vmirror#branch
+tran 50p 600n 0 50p
+let last = length(time) - 1
+let vfinal = v(vbref)[last]
+let ifinal = i(vmirror)[last]
+let vlate = abs(v(vbref)/vfinal - 1) gt 0.01
+let ilate = abs(i(vmirror)/ifinal - 1) gt 0.01
+let twv = (vecmax(time*vlate) - 200e-9)*1e9
+let twi = (vecmax(time*ilate) - 200e-9)*1e9
+echo "wake_vbref_ns = $&twv"
+echo "wake_iout_ns = $&twi"
+.endc
+
+.end
