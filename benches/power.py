@@ -30,7 +30,6 @@ vin0 in0_src 0 {in0}
 vin1 in1_src 0 {in1}
 vin2 in2_src 0 {in2}
 
-.option interp
 .control
 save v(vdd) v(clk_out) v(pd) v(done) v(band0) v(band1) v(band2) v(band_err) v(ref_clk) i(vdd)
 tran 20p {stop} 0 50p

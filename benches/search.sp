@@ -14,7 +14,6 @@ vin0 in0_src 0 0
 vin1 in1_src 0 0
 vin2 in2_src 0 0
 
-.option interp
 .control
 save v(vdd) v(clk_out) v(pd) v(done) v(band0) v(band1) v(band2) v(band_err) v(ref_clk)
 tran 20p 1.55u 0 50p

@@ -17,7 +17,6 @@ vin0 in0_src 0 0
 vin1 in1_src 0 0
 vin2 in2_src 0 0
 
-.option interp
 .control
 save v(vdd) v(clk_out) v(done) v(band0) v(band1) v(band2) v(vsrc) v(vctrl)
 tran 20p 2u 0 50p

@@ -21,7 +21,6 @@ alatch_out [latch0 latch1 latch2] [in0_src in1_src in2_src] logic_out
 .model latch d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p ic=0)
 .model low d_pulldown(load=1f)
 
-.option interp
 .control
 save v(vdd) v(clk_out) v(pd) v(band0) v(band1) v(band2)
 tran 20p 4.15u 0 50p

@@ -6,17 +6,17 @@
 * W=40 keeps V_DSAT near 0.2 V at 160 uA, matches the ring starver
 xm x vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 * cascode, same as the ring cascode
-xc vbp vbpc x vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xc vbp vbpc x vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * cascode gate bias from vbref
 * sink as the reference diode, about 10 uA
 xbsink vbpc vbref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * weak diode sets vbpc about V_DSAT + 0.1 V below the cascode's own V_SG
-xbdiode vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbdiode vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * quarter copy into the vbn diode
 xmq xq vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xcq vbn vbpc xq vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcq vbn vbpc xq vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * a quarter of the ring NMOS starver width, so both starvers carry the same current
 xdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -1,8 +1,9 @@
 // Picks the VCO band code after power-up by successive approximation, with the control held at 1.0 V.
 // The reference domain runs a fixed schedule and sends only a 16-cycle counting window to the VCO/4
 // domain, which counts, compares with THRESHOLD and keeps or clears each trial bit from b2 down to b0.
-// Nothing returns from the divided domain, so done rises on the reference schedule 61 cycles after pd
-// falls, and the divider then stops with the band code held. band_ovr applies band_in without a search.
+// Nothing returns from the divided domain, so done rises on the reference schedule at most 61
+// cycles after pd falls, and the divider then stops with the band code held. band_ovr applies
+// band_in without a search.
 
 `timescale 1ns / 1ps
 
@@ -36,9 +37,19 @@ module vco_band_search #(
 
     // Reference clock gate
     // ref_clk is stopped here while pd = 1 so that a running reference draws no current in power-down.
-    // A runt at either edge of pd is harmless because the reference domain is then held in reset.
+    // The gate is its own module so that synthesis cannot put an inverter straight on ref_clk, which
+    // would toggle at 50 MHz in power-down. A runt at either edge of pd is harmless because the
+    // reference domain is then held in reset.
+    logic ref_blocked_n;
     logic ref_gated;
-    assign ref_gated = ref_clk & ~pd;
+
+    vco_band_search_ref_gate ref_gate (
+        .ref_clk   (ref_clk),
+        .pd        (pd),
+        .ref_gate_n(ref_blocked_n)
+    );
+
+    assign ref_gated = ~ref_blocked_n;
 
     // pd and reset synchroniser
     logic       ref_arst_n;
@@ -55,6 +66,8 @@ module vco_band_search #(
     assign ref_rst_n = ref_sync[1];
 
     // Reference schedule
+    // done rises three reference cycles after the last window closes. The last compare needs up to
+    // three divided-clock periods, so the last trial must run the VCO above 200 MHz.
     logic [STEP_BITS-1:0] step;
     logic [STEP_BITS-1:0] step_next;
     logic                 window;
@@ -171,5 +184,17 @@ module vco_band_search #(
     assign band     = band_ovr ? band_in : band_code;
     assign done     = band_ovr | done_ref;
     assign band_err = ~band_ovr & done_ref & search_err;
+
+endmodule
+
+
+// NAND with pd, so that ref_clk sees one gate whose output pd holds high
+module vco_band_search_ref_gate (
+    input  logic ref_clk,
+    input  logic pd,
+    output logic ref_gate_n
+);
+
+    assign ref_gate_n = ~(ref_clk & ~pd);
 
 endmodule

@@ -23,9 +23,9 @@ xref vbref vbref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 xrefclamp vbref enb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * I_in pulled out of vbp
-* The switch stands in for the V-to-I series switch and gives the ideal source somewhere to go in power-down.
+* The switch stands in for the V-to-I series switch and keeps the ideal source off the enable switches.
 xinsw vbp en sink 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-iin sink 0 {iin}
+iin sink 0 pwl(0 0 {ton} 0 {ton+100p} {iin})
 
 * blocks under test
 xmir vdd 0 vbref vbp vbpc vbn en enb vco_mirror
@@ -39,31 +39,107 @@ cwclk clk 0 20f
 
 .control
 set num_threads=1
-save v(clk) v(vdd) i(vsup)
 
-* frequency and current at four bias points
+* results live in the const plot, which every tran leaves alone
 let currents = vector(4)
 let currents[0] = 80e-6
 let currents[1] = 110e-6
 let currents[2] = 135e-6
 let currents[3] = 160e-6
 let freqs = vector(4)
+let supply110 = 0
+let duty110 = 0
+let edges = vector(71)
+let headroom = vector(5)
+let leak = 0
+let index = 0
+let count = 0
+let value = 0
+let half = 0
+
+* frequency at four bias points, started from power-down
 let index = 0
 while index < 4
   let value = currents[index]
   alterparam iin = $&value
   reset
-  tran 20p 180n
+  * reset drops the save list, so it is given again for every run
+  save v(clk) v(vdd) i(vsup) v(xring.n3)
+  save @m.xmir.xm.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xmir.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  save @m.xmir.xc.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xmir.xc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  save @m.xring.xps3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xring.xps3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  save @m.xring.xpc3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xring.xpc3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  save @m.xring.xns3.msky130_fd_pr__nfet_01v8[vds] @m.xring.xns3.msky130_fd_pr__nfet_01v8[vdsat]
+  tran 20p 230n
   let half = v(vdd)[0] / 2
-  unlet tstart tstop tfall
+  unlet tstart tstop
   meas tran tstart when v(clk)=$&half rise=1 td=60n
   meas tran tstop when v(clk)=$&half rise=31 td=60n
   let freqs[index] = 30 / (tstop - tstart)
   if index = 1
+    unlet isup tfall
     meas tran isup avg i(vsup) from=$&tstart to=$&tstop
     meas tran tfall when v(clk)=$&half fall=1 td=$&tstart
     let supply110 = -isup - value
     let duty110 = (tfall - tstart) * freqs[index]
+  end
+  if index = 2
+    * headroom at 135 uA, the mirror averaged, each ring device at mid-edge of n3 while it conducts
+    let margin1 = abs(@m.xmir.xm.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xmir.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    let margin2 = abs(@m.xmir.xc.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xmir.xc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    let margin3 = abs(@m.xring.xps3.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xring.xps3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    let margin4 = abs(@m.xring.xpc3.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xring.xpc3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    let margin5 = abs(@m.xring.xns3.msky130_fd_pr__nfet_01v8[vds]) - @m.xring.xns3.msky130_fd_pr__nfet_01v8[vdsat]
+    unlet trise tfall3 hm hc hps hpc hns
+    meas tran trise when v(xring.n3)=$&half rise=20
+    meas tran tfall3 when v(xring.n3)=$&half fall=20
+    meas tran hm find margin1 at=$&trise
+    meas tran hc find margin2 at=$&trise
+    meas tran hps find margin3 at=$&trise
+    meas tran hpc find margin4 at=$&trise
+    meas tran hns find margin5 at=$&tfall3
+    let headroom[0] = hm
+    let headroom[1] = hc
+    let headroom[2] = hps
+    let headroom[3] = hpc
+    let headroom[4] = hns
+  end
+  let index = index + 1
+end
+
+* wake at 110 uA after 2 us of power-down
+alterparam iin = 110e-6
+alterparam ton = 2e-6
+reset
+save v(clk) v(vdd) i(vsup)
+tran 50p 2.35u
+let half = v(vdd)[0] / 2
+unlet ileak
+meas tran ileak avg i(vsup) from=1.5u to=1.99u
+let leak = -ileak
+let index = 0
+while index < 71
+  let count = index + 1
+  unlet tedge
+  meas tran tedge when v(clk)=$&half rise=$&count td=2u
+  let edges[index] = tedge
+  let index = index + 1
+end
+setplot const
+
+* wake time, last period more than 1% from the settled one
+let periods = vector(70)
+let index = 0
+while index < 70
+  let periods[index] = edges[index + 1] - edges[index]
+  let index = index + 1
+end
+let settled = mean(periods[50,69])
+let wake = 0
+let index = 0
+while index < 70
+  if abs(periods[index] / settled - 1) > 0.01
+    let wake = edges[index + 1] - 2e-6
   end
   let index = index + 1
 end
@@ -75,18 +151,24 @@ let xm = mean(x)
 let ym = mean(y)
 let slope = mean((x - xm) * (y - ym)) / mean((x - xm) * (x - xm))
 let intercept = ym - slope * xm
-let fmax = 1 / intercept
-let gain110 = slope * freqs[1] * freqs[1] / (110e-6 * 110e-6)
 
 let f80_mhz = freqs[0] / 1e6
 let f110_mhz = freqs[1] / 1e6
 let f135_mhz = freqs[2] / 1e6
 let f160_mhz = freqs[3] / 1e6
-let fmax_mhz = fmax / 1e6
-let gain_mhz_per_ua = gain110 / 1e12
-let supply_ua = supply110 * 1e6
+let fmax_mhz = 1e-6 / intercept
+let gain110_mhz_per_ua = slope * freqs[1] * freqs[1] / (110e-6 * 110e-6) / 1e12
+let supply110_ua = supply110 * 1e6
 let duty_pct = duty110 * 100
-print f80_mhz f110_mhz f135_mhz f160_mhz fmax_mhz gain_mhz_per_ua supply_ua duty_pct
+let wake_ns = wake * 1e9
+let pd_leak_ua = leak * 1e6
+let hr_mirror_mv = 1e3 * headroom[0]
+let hr_cascode_mv = 1e3 * headroom[1]
+let hr_pstarver_mv = 1e3 * headroom[2]
+let hr_pcascode_mv = 1e3 * headroom[3]
+let hr_nstarver_mv = 1e3 * headroom[4]
+print f80_mhz f110_mhz f135_mhz f160_mhz fmax_mhz gain110_mhz_per_ua supply110_ua duty_pct
+print wake_ns pd_leak_ua hr_mirror_mv hr_cascode_mv hr_pstarver_mv hr_pcascode_mv hr_nstarver_mv
 .endc
 
 .end

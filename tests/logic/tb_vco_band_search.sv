@@ -96,11 +96,16 @@ module tb_vco_band_search;
     always @(posedge dut.clk_div) divider_edges++;
 
     // Unknown outputs after the first reset
+    // Icarus 13 returns 1 from $isunknown on a concatenation, so the reduction XOR is used instead.
+    function automatic bit outputs_unknown();
+        return (^{band, done, band_err}) === 1'bx;
+    endfunction
+
     bit reset_seen   = 1'b0;
     int unknown_hits = 0;
 
     always @(band or done or band_err or posedge ref_clk) begin
-        if (reset_seen && $isunknown({band, done, band_err})) unknown_hits++;
+        if (reset_seen && outputs_unknown()) unknown_hits++;
     end
 
     // Reference cycles since pd fell
@@ -168,7 +173,7 @@ module tb_vco_band_search;
         pd    = 1'b0;
         #1;
         reset_seen = 1'b1;
-        check(!$isunknown({band, done, band_err}), "outputs known in reset before any clock");
+        check(!outputs_unknown(), "outputs known in reset before any clock");
         check(done == 1'b0 && band_err == 1'b0 && band == 3'd4, "reset values");
         #100;
         pd = 1'b1;
@@ -269,6 +274,8 @@ module tb_vco_band_search;
               $sformatf("gated reference quiet in power-down (%0d edges)", ref_edges_in_pd));
         check(unknown_hits == 0, $sformatf("no unknown outputs after reset (%0d hits)", unknown_hits));
 
+        $display("failures = %0d", failed);
+        $display("reset_unknowns = %0d", unknown_hits);
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "band search testbench failed");
         $finish;
