@@ -29,10 +29,13 @@ noise v(xcore.vbp) vsrc dec 10 100k 10Meg
 setplot noise1
 let noise_frequency = frequency[10]
 let vn = inoise_spectrum[10]
+let vn_nv = vn * 1e9
 echo "noise_frequency_hz = $&noise_frequency"
-echo "vn_1mhz_nv = $&{vn * 1e9}"
+echo "vn_1mhz_nv = $&vn_nv"
+set vn_kept = "$&vn"
 
 * gain from two short runs at 0.95 and 1.05 V
+* Each transient is a plot of its own, so results pass between them as shell variables.
 alterparam pd_hold = 1
 alterparam vcontrol = 0.95
 reset
@@ -40,16 +43,20 @@ tran 20p 400n 0 50p
 let half = v(vdd)[0] / 2
 meas tran low_first when v(clk_out)=$&half rise=40
 meas tran low_last when v(clk_out)=$&half rise=100
+let freq_low = 60 / (low_last - low_first)
+set freq_low_kept = "$&freq_low"
+
 alterparam vcontrol = 1.05
 reset
 tran 20p 400n 0 50p
+let half = v(vdd)[0] / 2
 meas tran high_first when v(clk_out)=$&half rise=40
 meas tran high_last when v(clk_out)=$&half rise=100
-let freq_low = 60 / (low_last - low_first)
 let freq_high = 60 / (high_last - high_first)
-let gain = (freq_high - freq_low) / 0.1
-let pn = 10 * log10(gain^2 * vn^2 / (2 * 1e12))
-echo "gain_mhz_per_v = $&{gain / 1e6}"
+let gain = (freq_high - $freq_low_kept) / 0.1
+let pn = 10 * log10(gain^2 * $vn_kept^2 / (2 * 1e12))
+let gain_mhz = gain / 1e6
+echo "gain_mhz_per_v = $&gain_mhz"
 echo "pn_1mhz_dbc = $&pn"
 .endc
 .end

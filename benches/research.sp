@@ -5,9 +5,10 @@ VCO second band search after a power-down during which the supply fell
 .include benches/logic_cosim.spice
 
 * supply and pins
-* The supply moves from 1.80 to 1.62 V while pd is high, which changes the band the search must find.
+* The supply moves from 1.80 to 1.62 V while pd is high. The first search runs at 0.85 V control,
+* so the second, at 1.0 V, must end on a lower code than the first.
 vdd vdd 0 pwl(0 1.8 1600n 1.8 1800n 1.62)
-vsrc vsrc 0 1.0
+vsrc vsrc 0 pwl(0 0.85 1600n 0.85 1601n 1.0)
 vpd pd_src 0 pwl(0 1.8 10n 1.8 10.2n 0 1500n 0 1500.2n 1.8 1999.8n 1.8 2000n 0)
 vrst rst_src 0 pwl(0 0 4n 0 4.2n 1.8)
 vovr ovr_src 0 0

@@ -152,6 +152,13 @@ let ym = mean(y)
 let slope = mean((x - xm) * (y - ym)) / mean((x - xm) * (x - xm))
 let intercept = ym - slope * xm
 
+* spread of the local gain over the three steps
+let steps = vector(3)
+let steps[0] = (freqs[1] - freqs[0]) / (currents[1] - currents[0])
+let steps[1] = (freqs[2] - freqs[1]) / (currents[2] - currents[1])
+let steps[2] = (freqs[3] - freqs[2]) / (currents[3] - currents[2])
+let ring_gain_ratio = vecmax(steps) / vecmin(steps)
+
 let f80_mhz = freqs[0] / 1e6
 let f110_mhz = freqs[1] / 1e6
 let f135_mhz = freqs[2] / 1e6
@@ -167,7 +174,7 @@ let hr_cascode_mv = 1e3 * headroom[1]
 let hr_pstarver_mv = 1e3 * headroom[2]
 let hr_pcascode_mv = 1e3 * headroom[3]
 let hr_nstarver_mv = 1e3 * headroom[4]
-print f80_mhz f110_mhz f135_mhz f160_mhz fmax_mhz gain110_mhz_per_ua supply110_ua duty_pct
+print f80_mhz f110_mhz f135_mhz f160_mhz fmax_mhz gain110_mhz_per_ua ring_gain_ratio supply110_ua duty_pct
 print wake_ns pd_leak_ua hr_mirror_mv hr_cascode_mv hr_pstarver_mv hr_pcascode_mv hr_nstarver_mv
 .endc
 
