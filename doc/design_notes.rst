@@ -22,6 +22,82 @@ signoff runs ngspice in HSPICE compatibility (ngbehavior hsa), where an nf=8 dev
 Every multi-finger device in vco_vi is now written as separate single-finger instances, so both modes give the same answer.
 
 
+Mirror, ring and buffer
+-----------------------
+
+The ring stage first drew 1.8 times its bias current from vdd. While a stage's output is high, its
+starver keeps charging the starver drain and the virtual rail (cascode drain and inverter PMOS
+source) up to vdd, and at the next rising edge that charge is dumped onto the output node without
+passing through the current limit. With 12/6 inverters these nodes held about twice the charge of
+the output node. We put the inverter source on the shared middle diffusion, narrowed the cascode to
+W=10 and removed all added load, so the inverter gates alone load each node. The stage still draws
+about 1.6 times the bias current, so the block misses its 200 uA share of the power budget (267 uA
+at 400 MHz, tt).
+
+Small inverters with a MIM load on each node brought the ring current down to 1.1 times the bias,
+but the fitted f_max fell to about 0.7 GHz at tt. At the trip point the inverter devices, not the
+starvers, then limited the current, so the frequency stopped following the bias. We went back to a
+self-loaded ring with a W=9 lvt inverter PMOS, which fits 2.9 GHz at tt.
+
+The first ring netlist used enb, which is not on the vco_ring port list, so enb floated inside the
+cell. The operating point failed and ngspice silently fell back to a transient one, so the ring
+started from an undefined state. The ring now makes its own enb with a small inverter from en.
+
+An enabled .op of the ring cannot give the starver headroom. It balances every stage at its trip
+point, where the inverter devices carry only 80 uA of the 135 uA bias at tt. The bench now takes the
+ring devices' V_DS - V_DSAT at the mid-edge of one node during a transient, and the mirror's from
+the same run.
+
+In the bench, the ideal I_in source sat behind an nfet switch that stands in for the V-to-I series
+switch. In power-down the source pulled the switch's source below ground, the switch turned on, and
+160 uA flowed through the vbp pull-up. The ideal source is now stepped with en.
+
+ngspice's reset drops the save list, so the device parameters for the headroom figures were missing
+after the first alterparam. The save lines are issued again after every reset.
+
+At ff_1v98_85c the ring is slowest at a given current (its swing is largest), and 30 cycles at 80 uA
+did not fit in the first 120 ns measuring window. The window is now 170 ns.
+
+In power-down at ff_1v98_85c the stopped stages whose output is low leak about 84 nA each through
+their off lvt starver, cascode and inverter PMOS, and the quarter copy leaks about 38 nA. The
+buffer's second PMOS (held off with the full supply across it) leaked another 97 nA at L=0.15, so it
+is now drawn at L=0.25.
+
+We also tried the inverter PMOS between the starver and the cascode, with the cascode drain on the
+stage output, so that no precharged node sits next to the output. The ring current fell to 1.07 to
+1.15 times the bias at tt and the duty came to 48 to 50%, but the cascode drain now loads the
+output. With the inverter PMOS at W=4 the ring reached only 341 MHz at 110 uA (tt), and smaller
+inverters raised that to 372 MHz at most while the fitted f_max fell below 1.2 GHz. The netlist
+keeps the usual order for now. Those runs used scratch variants of the ring in the block bench at
+tt, ss_1v62_m20c and ff_1v98_85c.
+
+Two failures are still open. At ff_1v98_85c the cascodes leave saturation (the mirror cascode shows
+V_DS - V_DSAT of -359 mV at 135 uA). The single lvt diode that sets vbpc does not track the lvt
+threshold, and the W=10 cascode needs a large overdrive when hot. At that corner the ring frequency
+is close to linear in current with an offset (205 to 430 MHz over 80 to 160 uA, a local-gain spread
+of 1.03), so the 1/(1/f_max + b/I) form does not fit and the fitted f_max comes out negative. At
+ss_1v62_m20c the ring PMOS starver keeps only 23 mV and its cascode is 220 mV into triode at the
+mid-edge of a rising node. Only 0.81 V is left above the node there for the starver, the cascode and
+the inverter PMOS, and trials that widened the cascode (W=20, and W=30 with a W=60 starver) only moved the shortfall from
+the cascode to the starver. Wider devices also store more of the charge described above, which made
+the ring faster and hungrier at every corner. A vbpc stack that tracks the lvt threshold, and a way
+to keep the starver drain from charging to vdd between edges, are the next steps.
+
+Band-search logic
+-----------------
+
+**Reset test saw unknown outputs with every reset held.** The first reset check in the Icarus testbench failed, and so did the watch for unknown outputs, although band, done and band_err printed as 100, 0 and 0. Icarus 13 returns 1 from ``$isunknown`` on a concatenation such as ``{band, done, band_err}``, even when every bit is known. The testbench now tests ``^{band, done, band_err} === 1'bx``, which gives the right answer.
+
+**Async resets never fired at time zero.** With ``rst_n`` and ``pd`` initialised to 0 in their declarations, no negative edge reached the ``always_ff`` blocks, so every flip-flop stayed unknown until the first clock. This is a simulation effect only, because the kit's reset flip-flops clear on the level. The testbench now leaves both inputs unknown at time zero and asserts them at 1 ns, which gives each reset a real edge.
+
+**band_err read too early after done.** The two error cases first reported band_err as 0 and then printed 1 a few cycles later. The check ran in the same time step as the rise of ``done``, before the continuous assignment of band_err had been evaluated. The checks now run 100 ps after done rises.
+
+**abc failed with a tight cell list.** With every buffer excluded by ``-dont_use``, Yosys stopped with "ABC failed with status B". Allowing ``sky130_fd_sc_hd__buf_1`` fixed it, and abc still places no buffer. The mapped netlist has 168 cells of nine types (inv, nand2, nor2, a21oi, o21ai, mux2, xnor2 at drive 1, and the dfrtp_1 and dfstp_1 flip-flops).
+
+**d_cosim reversed the pins of a descending vector.** In the first ngspice smoke run the search never started and band stayed at code 4. d_cosim hands the first node of a bracket list to the leftmost bit of the Verilog vector, so with ``din[7:0]`` the node listed first (clk_vco) landed on ``din[7]`` (band_in[2]) and ``rst_n`` read a grounded input. The wrapper now declares ``din[0:7]`` and ``dout[0:4]``, so a deck lists ``din0`` (clk_vco) and ``dout0`` (band[0]) first, and the smoke run picks code 7 at a fixed 400 MHz with done 60.2 reference periods after pd falls.
+
+**An inverter on ref_clk toggled in power-down.** The RTL gates the reference with ``ref_clk & ~pd``, but abc mapped it as an inverter on ref_clk followed by a NOR with pd, so the inverter still switched at 50 MHz while pd = 1. In a transistor-level run of the cell netlist at ff_1v98_85c with pd = 1 and ref_clk running, the mean supply current from 0.5 to 1 us was 0.29 uA, most of the 0.5 uA budgeted for the logic. The gate is now its own module (a NAND of ref_clk with the inverted pd). Yosys reads the design with ``read_slang --keep-hierarchy`` and flattens it only after abc, so ref_clk enters a single nand2 whose output pd holds high. The same run then gave 0.022 uA.
+
 Whole-circuit benches
 ---------------------
 
