@@ -15,7 +15,7 @@ build: logic-cosim logic-cells
 # typical whole-circuit search and sweep, then the results table
 results: build
 	signoff sim signoff/vco.toml search --corner $(CORNER)
-	signoff sim signoff/vco.toml sweep --corner $(CORNER)
+	signoff sim signoff/vco.toml sweep --corner $(CORNER) --samples 0
 	@cat build/signoff/vco.sim.search/spec/table.md build/signoff/vco.sim.sweep/spec/table.md
 
 # what CI runs

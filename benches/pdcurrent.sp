@@ -7,27 +7,31 @@ VCO power-down current with code 7 held and the reference running
 * supply and pins
 vdd vdd 0 {vdd}
 * Code 7 through band_ovr puts the most DAC units on vbref, and ref_clk keeps running in power-down.
+* The macro runs for about 50 ns before pd rises, which is enough to settle every bias node.
 vsrc vsrc 0 1.2
-vpd pd_src 0 pwl(0 {vdd} 10n {vdd} 10.2n 0 200n 0 200.2n {vdd})
+vpd pd_src 0 pwl(0 {vdd} 10n {vdd} 10.2n 0 80n 0 80.2n {vdd})
 vrst rst_src 0 pwl(0 0 4n 0 4.2n {vdd})
 vovr ovr_src 0 {vdd}
 vin0 in0_src 0 {vdd}
 vin1 in1_src 0 {vdd}
 vin2 in2_src 0 {vdd}
 
+* KLU, because the logic as transistor cells makes the matrix large
+.option klu
+
 .control
 save v(vdd) i(vdd) v(clk_out)
-tran 1n 5.25u 0 1n
+tran 1n 5.1u 0 5n
 
 * code 7 running before power-down
 let half = v(vdd)[0] / 2
-meas tran edge_first when v(clk_out)=$&half rise=20
-meas tran edge_last when v(clk_out)=$&half rise=40
-let freq_code7_mhz = 20 / (edge_last - edge_first) / 1e6
+meas tran edge_first when v(clk_out)=$&half rise=5
+meas tran edge_last when v(clk_out)=$&half rise=15
+let freq_code7_mhz = 10 / (edge_last - edge_first) / 1e6
 echo "freq_code7_mhz = $&freq_code7_mhz"
 
 * The mean is taken 4 to 5 us after pd rises, once the bias nodes have stopped decaying.
-meas tran idd_mean avg i(vdd) from=4.2u to=5.2u
+meas tran idd_mean avg i(vdd) from=4.08u to=5.08u
 let idd_ua = -idd_mean * 1e6
 echo "idd_ua = $&idd_ua"
 .endc
