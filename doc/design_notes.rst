@@ -108,3 +108,26 @@ d_cosim logic in the circuit that option wrote values that did not belong to the
 same deck without the option showed the ring running at 433 MHz with code 4. The option was
 dropped from every deck, and the tables now hold the simulator's own time points.
 
+The first research bench ran both searches at 1.0 V and changed only the supply, from 1.80 to
+1.62 V. Both searches ended at code 3 (398.5 and 412.9 MHz at tt_1v80_27c), so the bench could not
+tell a fresh search from one that kept the old code. The first search now runs at 0.85 V control
+and ends at code 5, and the second, at 1.0 V and 1.62 V, must come down to code 3 (412.8 MHz).
+
+The power-down bench with the logic as 178 kit cells at transistor level took over 20 minutes at
+tt_1v80_27c. Each time point costs about 30 to 50 ms with some 3,500 BSIM4 devices, and the ring
+ran at code 7 for 190 ns before pd rose, which alone needed about 2,400 time points. The ring now
+runs for 70 ns before pd (enough for every bias node to settle, since the ring starts within 30 ns
+of enable), KLU replaces the default solver in that deck only, and the time step may grow to 5 ns
+between the reference edges. The run at ff_1v98_85c now takes 3.2 minutes and gives 0.48 uA.
+
+Frequency plan against the corners
+----------------------------------
+
+The plan expected the frequency at a fixed code and control to scale by 0.7, 1.0 and 1.4 from
+ss_1v62_m20c to ff_1v98_85c. The blocks move in opposite directions instead. The V-to-I current at
+1.0 V is 62.7, 77.5 and 95.8 uA at ss, tt and ff (vi_dac bench), while the ring at a fixed current
+is fastest at ss and slowest at ff (485, 417 and 290 MHz at 110 uA in the ring bench), because
+its swing follows the supply. In the whole circuit the search therefore ends at code 3 at all three
+corners, at 408.4, 398.5 and 384.8 MHz (search bench). The band steps are smaller than planned at
+ss, which leaves the spare codes above and below 3 as margin for mismatch and for the crossings of
+process, supply and temperature that have not been run yet.
