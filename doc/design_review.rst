@@ -27,65 +27,65 @@ Findings on the plan
      - The count, compare and band register live in the VCO/4 domain and only the window crosses,
        with the same latency at opening and closing. The reference domain runs fixed trials of
        18 cycles, 61 in all.
-     - @@R1
+     - search at tt_1v80_27c, ss_1v62_m20c and ff_1v98_85c, pd released 5 ns after a reference edge: 60 cycles at each (schematic). The logic testbench releases pd at eight phases and sees 60 or 61 cycles.
    * - R2
      - vbref, vbp and vbn are clamped to the rails in power-down and wake in series. With a
        20 ns time constant per node the chain took 250 to 390 ns at ss_1v62_m20c.
      - high
      - Chain budget of 100 ns at ss from a full power-down. The bias nodes carry their gate load
        and no decoupling, and vbref is clamped.
-     - @@R2
+     - wake at ss_1v62_m20c after 2 us of power-down: 0.013% error at 150 ns, within 1% after 40 ns (schematic). search at ff_1v98_85c: code 3, 384.8 MHz.
    * - R3
      - A regular-threshold inverter PMOS in the ring conducts only once its gate is below
        0.23 V at ss_1v62_m20c with code 7 and 1.2 V control, so the gain collapses at the top.
      - high
      - The ring's inverter PMOS is pfet_01v8_lvt.
-     - @@R3
+     - sweep at ss_1v62_m20c: gain_ratio 1.27, f_high_mhz 479.1 (schematic). The headroom case itself is still open: the ring bench at ss shows 23 mV on the PMOS starver and the cascode in triode at the mid-edge, listed in signoff/pending.
    * - R4
      - The ring's own law f = 1/(1/f_max + b/I) makes its gain fall as (1 - f/f_max)^2. With
        f_max = 2 GHz the ff band alone gave 1.52, and 1.75 with the V-to-I term.
      - medium
      - The ring is sized for an unstarved f_max near 2.7 GHz at ff and K is lowered to
        520 MHz/V at tt.
-     - @@R4
+     - ring bench: fitted f_max 2.9 GHz at tt, and at ff the frequency is linear in current with an offset, so the form does not fit there (local-gain spread 1.03). sweep at ff_1v98_85c: gain_ratio 1.02 (schematic).
    * - R5
      - With the body at vss the body effect multiplies R_s, G = 1/((1 + eta) R_s + 1/g_m), so
        G was 10% below the estimate and the ss margin on cover_high nearly went.
      - medium
      - Formula corrected, R_s set near 4.8 kohm.
-     - @@R5
+     - vi_dac bench at ss_1v62_m20c: G of 127, 134 and 138 uA/V at 0.8, 1.0 and 1.2 V, with eta of 0.145 from the .op; R_s ended at 5.19 kohm. sweep at ss: f_high_mhz 479.1 (schematic).
    * - R6
      - A plain cascode left the V-to-I input device about 0.6 V of headroom at ss_1v62_m20c,
        code 7 and 1.2 V, where it needs 0.6 V.
      - medium
      - Wide-swing cascode whose mirror gate is tied to the input node below the cascode, so
        that node sits at vdd - V_SG.
-     - @@R6
+     - vi_dac bench at ss_1v62_m20c, 1.2 V, code 7, input node at 0.75 V: V_DS - V_DSAT of 181 mV on the input device, 370 mV on the sink and 526 mV on the DAC units. ring bench at ss: 160 mV on the mirror and 154 mV on its cascode.
    * - R7
      - A floating vbref decays through its diode in power-down and every copy carries that
        current, and the bench averaged from the pd edge, about 2.9 uA at ff_1v98_85c.
      - medium
      - vbref is clamped to vss in power-down and the mean is taken 4 to 5 us after pd, with
        code 7 applied.
-     - @@R7
+     - pdcurrent at ff_1v98_85c, code 7, ref_clk running, mean 4 to 5 us after pd: 0.48 uA (schematic).
    * - R8
      - XSPICE logic draws no supply current, so the power-down bench left out the logic's
        leakage on the shared supply.
      - medium
      - The power-down bench instantiates the synthesised logic as the kit's transistor cells.
-     - @@R8
+     - pdcurrent uses the 178 mapped cells at transistor level, 0.48 uA at ff_1v98_85c in all. The logic alone drew 0.022 uA at ff with ref_clk running, in a block run outside the configuration.
    * - R9
      - The sweep read 0.8 V about 110 ns after the step from 1.0 V, leaving 2.7% of the step
        and moving gain_ratio by up to 1/0.87 at ss_1v62_m20c.
      - medium
      - 300 ns dwell at 0.80 V, then 55 ns per 50 mV step, each read over its last 22 ns.
-     - @@R9
+     - sweep at ss_1v62_m20c with the 300 ns dwell: gain_ratio 1.27, f_low_mhz 326.9 (schematic). The comparison with a second dwell time has not been run.
    * - R10
      - The 19-point model bench took 6.5 to 7.5 minutes, over the 6-minute cap, and a fault on a
        sweep or model row reruns it at every corner.
      - medium
      - Sweep at most 2 us and model at most 3 us of transient, faults aimed at the search bench.
-     - @@R10
+     - @@TIMES
 
 Findings of the second review
 -----------------------------
@@ -105,21 +105,21 @@ Findings of the second review
      - high
      - At the start of every search the reference domain resets the divided domain
        asynchronously to its first trial (code 4, count 0).
-     - @@S1
+     - research at tt_1v80_27c: the first search, at 0.85 V control, ends at code 5, and the second, after pd and a supply step to 1.62 V, at code 3 and 412.8 MHz in 61 cycles (schematic). The logic testbench checks the same case with a stand-in clock.
    * - S2
      - With ref_clk running in power-down the reference domain's clock pins draw about 2 uA at
        ff_1v98_85c, and with ref_clk stopped the pd synchroniser never sees pd.
      - high
      - ref_clk is gated off inside the logic while pd = 1, pd resets the reference domain
        asynchronously with a synchronised release, and the power-down bench keeps ref_clk running.
-     - @@S2
+     - pdcurrent at ff_1v98_85c with ref_clk running at the pin: 0.48 uA (schematic). The first mapping put an inverter straight on ref_clk, which drew 0.294 uA in power-down, and the gate is now one nand2 held by pd.
    * - S3
      - band_err reported good bands as failures, code 7 at ss_1v62_m20c with a count of 32 and
        code 0 at ff_1v98_85c.
      - medium
      - band_err has its own count limits: code 7 kept with a count below 29, or code 1 rejected
        with a count above 40.
-     - @@S3
+     - logic testbench: band_err checked at both ends and clear for good bands at the slow, typical and fast plans (140 checks, 0 failed). search: band_err 0 at all three corners (schematic).
    * - S4
      - The model has no data for most band codes and its cubic gives a negative frequency at low
        control.
