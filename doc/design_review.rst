@@ -85,7 +85,8 @@ Findings on the plan
        sweep or model row reruns it at every corner.
      - medium
      - Sweep at most 2 us and model at most 3 us of transient, faults aimed at the search bench.
-     - @@TIMES
+     - one ``signoff run signoff/vco.toml`` on 8 cores: 7 min 50 s in all, 41 CPU minutes; the
+       longest run is pdcurrent at ff_1v98_85c, 200 s (see Run times below).
 
 Findings of the second review
 -----------------------------
@@ -128,3 +129,23 @@ Findings of the second review
        the selected code at several controls from 0 V to vdd, interpolated outside the fitted
        range, frequency never below zero.
      - none yet
+
+Run times
+---------
+
+The times below are the wall time of each run in one ``signoff run signoff/vco.toml`` on 8 cores,
+read from the start and end times of each run's command and log files in ``build/signoff/vco/spec``.
+The spec stage took 392 s and the faults 77 s.
+
+========================  ============  ============  ============
+bench                     tt_1v80_27c   ss_1v62_m20c  ff_1v98_85c
+========================  ============  ============  ============
+search                    67 s          54 s          68 s
+sweep                     70 s          63 s          74 s
+sweep, 10 samples         72 to 90 s
+wake                      117 s         101 s         121 s
+power                     82 s
+pdcurrent                 185 s         183 s         200 s
+noise                     17 s          15 s          17 s
+research                  115 s
+========================  ============  ============  ============

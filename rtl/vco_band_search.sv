@@ -52,18 +52,12 @@ module vco_band_search #(
     assign ref_gated = ~ref_blocked_n;
 
     // pd and reset synchroniser
-    logic       ref_arst_n;
-    logic [1:0] ref_sync;
-    logic       ref_rst_n;
+    logic ref_arst_n;
+    logic ref_rst_n;
 
     assign ref_arst_n = rst_n & ~pd;
 
-    always_ff @(posedge ref_gated or negedge ref_arst_n) begin
-        if (!ref_arst_n) ref_sync <= 2'b00;
-        else             ref_sync <= {ref_sync[0], 1'b1};
-    end
-
-    assign ref_rst_n = ref_sync[1];
+    vco_band_search_sync ref_sync (.clk(ref_gated), .arst_n(ref_arst_n), .q(ref_rst_n));
 
     // Reference schedule
     // done rises three reference cycles after the last window closes. The last compare needs up to
@@ -106,26 +100,14 @@ module vco_band_search #(
     // VCO-side reset synchronisers
     // search_open clears the count, trial and band registers at the start of every search.
     // divider_enable stops the divider once done rises, while the band register keeps its code.
-    logic       divider_enable;
-    logic [1:0] clear_sync;
-    logic [1:0] run_sync;
-    logic       divided_rst_n;
-    logic       divider_run;
+    logic divider_enable;
+    logic divided_rst_n;
+    logic divider_run;
 
     assign divider_enable = search_run & ~band_ovr;
 
-    always_ff @(posedge clk_vco or negedge search_open) begin
-        if (!search_open) clear_sync <= 2'b00;
-        else              clear_sync <= {clear_sync[0], 1'b1};
-    end
-
-    always_ff @(posedge clk_vco or negedge divider_enable) begin
-        if (!divider_enable) run_sync <= 2'b00;
-        else                 run_sync <= {run_sync[0], 1'b1};
-    end
-
-    assign divided_rst_n = clear_sync[1];
-    assign divider_run   = run_sync[1];
+    vco_band_search_sync clear_sync (.clk(clk_vco), .arst_n(search_open), .q(divided_rst_n));
+    vco_band_search_sync run_sync (.clk(clk_vco), .arst_n(divider_enable), .q(divider_run));
 
     // Divide by four
     logic [1:0] phase;
@@ -196,5 +178,24 @@ module vco_band_search_ref_gate (
 );
 
     assign ref_gate_n = ~(ref_clk & ~pd);
+
+endmodule
+
+
+// Two-flop synchroniser, asserted asynchronously and released on the clock
+module vco_band_search_sync (
+    input  logic clk,
+    input  logic arst_n,
+    output logic q
+);
+
+    logic [1:0] stages;
+
+    always_ff @(posedge clk or negedge arst_n) begin
+        if (!arst_n) stages <= 2'b00;
+        else         stages <= {stages[0], 1'b1};
+    end
+
+    assign q = stages[1];
 
 endmodule

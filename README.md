@@ -20,11 +20,31 @@ once after enable with the control held at 1.0 V. The macro wakes from power-dow
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, from `signoff sim
-signoff/vco.toml BENCH --corner tt_1v80_27c` (the same benches that `signoff run` uses). No block
-is drawn yet, so nothing here is extracted, and the real-number model is not built yet.
+Every figure below comes from one `signoff run signoff/vco.toml` of the whole circuit, on the
+schematic with estimated wire loads, with the logic co-simulated in Icarus (as kit transistor
+cells in the power-down bench). No block is drawn yet, so nothing here is extracted, and the
+real-number model is not built yet. The verdict of that run is SIGNOFF OPEN, with the open items
+in `signoff/pending`.
 
-RESULTS_TABLE
+| figure | limit | aim | tt_1v80_27c | ss_1v62_m20c | ff_1v98_85c |
+|---|---|---|---|---|---|
+| frequency at 1.0 V after the search, MHz (`search.freq_mhz`) | 360 to 440 at tt, 340 to 460 at all | 400 | 398.5 | 408.4 | 384.8 |
+| band code found (`search.code`) | | | 3 | 3 | 3 |
+| reference cycles to done (`search.cycles`) | at most 64 | 61 | 60 | 60 | 60 |
+| largest over smallest local gain, 0.8 to 1.2 V (`sweep.gain_ratio`) | at most 1.6 | 1.3 | 1.19 | 1.27 | 1.02 |
+| frequency at 0.8 V, MHz (`sweep.f_low_mhz`) | at most 360 | below 360 with margin | 301.5 | 326.9 | 292.5 |
+| frequency at 1.2 V, MHz (`sweep.f_high_mhz`) | at least 440 | above 440 with margin | 487.3 | 479.1 | 477.0 |
+| frequency error 150 ns after enable, % (`wake.error_pct`) | at most 1 | 1 at 150 ns | 0.024 | 0.013 | 0.006 |
+| time to within 1% after enable, ns (`wake.settle_ns`) | | | 31.6 | 40.1 | 23.4 |
+| power at 400 MHz, mW (`power.total_mw`) | at most 1.2 at tt | 0.6 | 0.689 | not run | not run |
+| power-down current, uA (`pdcurrent.idd_ua`) | at most 2 | 1 | 0.021 | 0.015 | 0.483 |
+| phase noise at 1 MHz, estimate from `.noise`, dBc/Hz (`noise.pn_1mhz_dbc`, stretch) | at most -85 | | -84.6 | -87.2 | -84.0 |
+| duty cycle, % (`search.duty_pct`, stretch) | 45 to 55 | | 47.9 | 50.2 | 46.9 |
+
+With ten fixed-seed mismatch samples at tt_1v80_27c, the frequency at 0.8 V is at most 321.9 MHz
+and the frequency at 1.2 V at least 470.4 MHz. The power aim of 0.6 mW is missed by 15%, because
+the ring draws about 1.6 times its bias current (see `doc/design_notes.rst`), and the phase-noise
+estimate misses its stretch limit at tt and ff. Both of these are within the limits that gate.
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`.
 
