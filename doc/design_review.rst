@@ -85,8 +85,8 @@ Findings on the plan
        sweep or model row reruns it at every corner.
      - medium
      - Sweep at most 2 us and model at most 3 us of transient, faults aimed at the search bench.
-     - one ``signoff run signoff/vco.toml`` on 8 cores: 7 min 50 s in all, 41 CPU minutes; the
-       longest run is pdcurrent at ff_1v98_85c, 200 s (see Run times below).
+     - ``.ci/run`` in a clean clone on 8 cores: 7 min 24 s in all, 39 CPU minutes. The longest
+       run is pdcurrent at ff_1v98_85c, 189 s (see Run times below).
 
 Findings of the second review
 -----------------------------
@@ -133,19 +133,20 @@ Findings of the second review
 Run times
 ---------
 
-The times below are the wall time of each run in one ``signoff run signoff/vco.toml`` on 8 cores,
-read from the start and end times of each run's command and log files in ``build/signoff/vco/spec``.
-The spec stage took 392 s and the faults 77 s.
+The times below are the wall time of each run in the ``signoff run signoff/vco.toml`` that
+``.ci/run`` made in a clean clone on 8 cores. They are read from the start and end times of each
+run's command and log files in ``build/signoff/vco/spec``. The spec stage took 362 s, the faults
+73 s, and the whole of ``.ci/run`` 7 min 24 s.
 
 ========================  ============  ============  ============
 bench                     tt_1v80_27c   ss_1v62_m20c  ff_1v98_85c
 ========================  ============  ============  ============
-search                    67 s          54 s          68 s
-sweep                     70 s          63 s          74 s
-sweep, 10 samples         72 to 90 s
-wake                      117 s         101 s         121 s
-power                     82 s
-pdcurrent                 185 s         183 s         200 s
-noise                     17 s          15 s          17 s
-research                  115 s
+search                    56 s          45 s          59 s
+sweep                     73 s          64 s          77 s
+sweep, 10 samples         69 to 77 s
+wake                      96 s          82 s          105 s
+power                     71 s
+pdcurrent                 187 s         172 s         189 s
+noise                     14 s          15 s          17 s
+research                  120 s
 ========================  ============  ============  ============

@@ -20,9 +20,9 @@ once after enable with the control held at 1.0 V. The macro wakes from power-dow
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/vco.toml` of the whole circuit, on the
-schematic with estimated wire loads, with the logic co-simulated in Icarus (as kit transistor
-cells in the power-down bench). No block is drawn yet, so nothing here is extracted, and the
+Every figure below comes from the `signoff run signoff/vco.toml` that `.ci/run` makes. It
+simulates the whole circuit on the schematic with estimated wire loads, with the logic
+co-simulated in Icarus (as kit transistor cells in the power-down bench). No block is drawn yet, so nothing here is extracted, and the
 real-number model is not built yet. The verdict of that run is SIGNOFF OPEN, with the open items
 in `signoff/pending`.
 
