@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the macro was reviewed before any circuit was drawn, by working concrete cases
+The plan of the macro was examined before any circuit was drawn, by working concrete cases
 through it at the worst corner. Each finding below gives the failing case, its severity, what
 was changed, and the run that now covers it with the figure that run gave. Figures marked
 *schematic* come from the whole-circuit benches of ``signoff/vco.toml`` on schematic netlists
