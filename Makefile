@@ -4,6 +4,8 @@ PYTHON ?= python3
 CORNER ?= tt_1v80_27c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+.DEFAULT_GOAL := all
+
 include rtl/logic.mk
 
 .PHONY: all build results test signoff pytest
