@@ -3,8 +3,8 @@ VCO phase noise estimate from the control-path noise and the tuning gain
 .include cells/vco_core.spice
 .include benches/stimulus.spice
 
-* supply and pins, band 4 held
-* The gain barely depends on the band, so one mid-range code serves every corner.
+* supply and pins, band 3 held
+* Code 3 is the code that the search selects at all three corners.
 * The transients start from power-down, so the ring starts from its defined state.
 .param vcontrol = 1.0
 .param pd_hold = 0
@@ -16,9 +16,9 @@ vovr ovr_src 0 0
 vin0 in0_src 0 0
 vin1 in1_src 0 0
 vin2 in2_src 0 0
-rband0 band0 0 1k
-rband1 band1 0 1k
-vband2 band2 0 {vdd}
+vband0 band0 0 {vdd}
+vband1 band1 0 {vdd}
+rband2 band2 0 1k
 
 .control
 

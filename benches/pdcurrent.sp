@@ -7,7 +7,7 @@ VCO power-down current with code 7 held and the reference running
 * supply and pins
 vdd vdd 0 {vdd}
 * Code 7 through band_ovr puts the most DAC units on vbref, and ref_clk keeps running in power-down.
-* The macro runs for about 50 ns before pd rises, which is enough to settle every bias node.
+* pd is low for 70 ns, longer than the 24 to 40 ns that the wake bench needs to settle within 1%.
 vsrc vsrc 0 1.2
 vpd pd_src 0 pwl(0 {vdd} 10n {vdd} 10.2n 0 80n 0 80.2n {vdd})
 vrst rst_src 0 pwl(0 0 4n 0 4.2n {vdd})

@@ -3,7 +3,7 @@
 .subckt vco_core vdd vss vctrl pd b0 b1 b2 clk_out
 
 * power-down to enables
-* Sized to switch the enable loads (about 150 fF on en) in well under a nanosecond.
+* Sized so that en rises in about 0.3 ns (10 to 90%) at tt with its gate and wire load.
 xpdn en pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdp en pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -3,7 +3,7 @@
 .subckt vco_mirror vdd vss vbref vbp vbpc vbn en enb
 
 * input mirror, gate on vbp below the cascode
-* W=40 keeps V_DSAT near 0.2 V at ss, matches the ring starver
+* W=40 as the ring starver, 160 mV above V_DSAT at ss and 135 uA
 xm x vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 * cascode, same as the ring cascode
 xc vbp vbpc x vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -11,7 +11,7 @@ xc vbp vbpc x vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd
 * cascode gate bias from vbref
 * sink as the reference diode, about 10 uA
 xbsink vbpc vbref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* long diode, so the mirror drain x sits about 0.35 V below vdd at ss_1v62_m20c
+* long diode, which keeps the cascode in saturation at ss only; at tt and ff it is in triode
 xbdiode vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * quarter copy into the vbn diode

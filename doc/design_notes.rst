@@ -31,13 +31,13 @@ source) up to vdd, and at the next rising edge that charge is dumped onto the ou
 passing through the current limit. With 12/6 inverters these nodes held about twice the charge of
 the output node. We put the inverter source on the shared middle diffusion, narrowed the cascode to
 W=10 and removed all added load, so the inverter gates alone load each node. The stage still draws
-about 1.6 times the bias current, so the block misses its 200 uA share of the power budget (267 uA
-at 400 MHz, tt).
+about 1.6 times the bias current, so the block misses its 200 uA share of the power budget (257 uA
+beyond the 110 uA bias at tt, ring bench through ``signoff sim``).
 
 Small inverters with a MIM load on each node brought the ring current down to 1.1 times the bias,
 but the fitted f_max fell to about 0.7 GHz at tt. At the trip point the inverter devices, not the
 starvers, then limited the current, so the frequency stopped following the bias. We went back to a
-self-loaded ring with a W=9 lvt inverter PMOS, which fits 2.9 GHz at tt.
+self-loaded ring with a W=9 lvt inverter PMOS, which fits 3.4 GHz at tt.
 
 The first ring netlist used enb, which is not on the vco_ring port list, so enb floated inside the
 cell. The operating point failed and ngspice silently fell back to a transient one, so the ring
@@ -96,7 +96,9 @@ Band-search logic
 
 **d_cosim reversed the pins of a descending vector.** In the first ngspice smoke run the search never started and band stayed at code 4. d_cosim hands the first node of a bracket list to the leftmost bit of the Verilog vector, so with ``din[7:0]`` the node listed first (clk_vco) landed on ``din[7]`` (band_in[2]) and ``rst_n`` read a grounded input. The wrapper now declares ``din[0:7]`` and ``dout[0:4]``, so a deck lists ``din0`` (clk_vco) and ``dout0`` (band[0]) first, and the smoke run picks code 7 at a fixed 400 MHz with done 60.2 reference periods after pd falls.
 
-**An inverter on ref_clk toggled in power-down.** The RTL gates the reference with ``ref_clk & ~pd``, but abc mapped it as an inverter on ref_clk followed by a NOR with pd, so the inverter still switched at 50 MHz while pd = 1. In a transistor-level run of the cell netlist at ff_1v98_85c with pd = 1 and ref_clk running, the mean supply current from 0.5 to 1 us was 0.29 uA, most of the 0.5 uA budgeted for the logic. The gate is now its own module (a NAND of ref_clk with the inverted pd). Yosys reads the design with ``read_slang --keep-hierarchy`` and flattens it only after abc, so ref_clk enters a single nand2 whose output pd holds high. The same run then gave 0.022 uA.
+**An inverter on ref_clk toggled in power-down.** The RTL gates the reference with ``ref_clk & ~pd``, but abc mapped it as an inverter on ref_clk followed by a NOR with pd, so the inverter still switched at 50 MHz while pd = 1. In a transistor-level run of the cell netlist at ff_1v98_85c with pd = 1 and ref_clk running, the mean supply current from 0.5 to 1 us was 0.29 uA, most of the 0.5 uA budgeted for the logic. The gate is now its own module (a NAND of ref_clk with the inverted pd). Yosys reads the design with ``read_slang --keep-hierarchy`` and flattens it only after abc, so ref_clk enters a single nand2 whose output pd holds high. The same run then gave 0.022 uA. That run used a 178-cell mapping; the logic now maps to 172 cells
+with a shared synchroniser module, and the whole-circuit power-down bench, which includes them, gives
+0.48 uA at ff_1v98_85c.
 
 Whole-circuit benches
 ---------------------
@@ -116,9 +118,21 @@ and ends at code 5, and the second, at 1.0 V and 1.62 V, must come down to code 
 The power-down bench with the logic as 178 kit cells at transistor level took over 20 minutes at
 tt_1v80_27c. Each time point costs about 30 to 50 ms with some 3,500 BSIM4 devices, and the ring
 ran at code 7 for 190 ns before pd rose, which alone needed about 2,400 time points. The ring now
-runs for 70 ns before pd (enough for every bias node to settle, since the ring starts within 30 ns
-of enable), KLU replaces the default solver in that deck only, and the time step may grow to 5 ns
+runs for 70 ns before pd (the wake bench shows the frequency within 1% of its final value 24 to
+40 ns after enable), KLU replaces the default solver in that deck only, and the time step may grow to 5 ns
 between the reference edges. The run at ff_1v98_85c now takes 3.2 minutes and gives 0.48 uA.
+
+The tt figures of the ring bench first came from plain ngspice, which gave f(110 uA) = 417 MHz,
+a fitted f_max of 2.9 GHz and 267 uA. signoff runs ngspice in HSPICE compatibility mode, where
+an nf=8 device carries the current of eight fingers rather than about 14% more, and the same bench
+through ``signoff sim`` gives 393 MHz, 3.4 GHz and 257 uA. The figures above are the latter, and
+the bench now says how it must be run. The ring and mirror still use nf>1 devices.
+
+The reference domain raises done three reference cycles after the last window closes, so the
+divided clock must reach the last compare within that time. That holds for a VCO above about
+200 MHz. In the whole circuit the search ends at code 3 at every corner, after trials of codes 4
+and 2, and code 3 runs at 385 to 408 MHz. Codes 0 and 1 were not simulated, so the margin of the
+last compare at those codes is not shown.
 
 Frequency plan against the corners
 ----------------------------------
@@ -126,7 +140,7 @@ Frequency plan against the corners
 The plan expected the frequency at a fixed code and control to scale by 0.7, 1.0 and 1.4 from
 ss_1v62_m20c to ff_1v98_85c. The blocks move in opposite directions instead. The V-to-I current at
 1.0 V is 62.7, 77.5 and 95.8 uA at ss, tt and ff (vi_dac bench), while the ring at a fixed current
-is fastest at ss and slowest at ff (485, 417 and 290 MHz at 110 uA in the ring bench), because
+is fastest at ss and slowest at ff (485, 393 and 290 MHz at 110 uA in the ring bench), because
 its swing follows the supply. In the whole circuit the search therefore ends at code 3 at all three
 corners, at 408.4, 398.5 and 384.8 MHz (search bench). The band steps are smaller than planned at
 ss, which leaves the spare codes above and below 3 as margin for mismatch and for the crossings of

@@ -47,7 +47,7 @@ Findings on the plan
      - medium
      - The ring is sized for an unstarved f_max near 2.7 GHz at ff and K is lowered to
        520 MHz/V at tt.
-     - ring bench: fitted f_max 2.9 GHz at tt, and at ff the frequency is linear in current with an offset, so the form does not fit there (local-gain spread 1.03). sweep at ff_1v98_85c: gain_ratio 1.02 (schematic).
+     - ring bench through ``signoff sim``: fitted f_max 3.4 GHz at tt, and at ff the frequency is linear in current with an offset, so the form does not fit there (local-gain spread 1.03). sweep at ff_1v98_85c: gain_ratio 1.02 (schematic).
    * - R5
      - With the body at vss the body effect multiplies R_s, G = 1/((1 + eta) R_s + 1/g_m), so
        G was 10% below the estimate and the ss margin on cover_high nearly went.
@@ -73,7 +73,7 @@ Findings on the plan
        leakage on the shared supply.
      - medium
      - The power-down bench instantiates the synthesised logic as the kit's transistor cells.
-     - pdcurrent uses the 178 mapped cells at transistor level, 0.48 uA at ff_1v98_85c in all. The logic alone drew 0.022 uA at ff with ref_clk running, in a block run outside the configuration.
+     - pdcurrent uses the 172 mapped cells at transistor level, 0.48 uA at ff_1v98_85c in all. An earlier 178-cell mapping of the logic alone drew 0.022 uA at ff with ref_clk running, in a block run outside the configuration.
    * - R9
      - The sweep read 0.8 V about 110 ns after the step from 1.0 V, leaving 2.7% of the step
        and moving gain_ratio by up to 1/0.87 at ss_1v62_m20c.

@@ -1,4 +1,6 @@
 VCO mirror, ring and buffer block bench
+* Run it through signoff sim. Its HSPICE compatibility mode gives an nf=8 device the current of
+* eight fingers, while plain ngspice gives it about 14% more (f(110 uA) reads 417 against 393 MHz).
 
 .param vdd=1.8
 .param iin=110u

@@ -118,6 +118,14 @@ module tb_vco_band_search;
         plan_step_mhz = (f7_mhz - f0_mhz) / 7;
     endtask
 
+    // Power down for 200 ns and enable again with a new frequency plan
+    task automatic power_cycle(input real f0_mhz, input real f7_mhz);
+        set_plan(f0_mhz, f7_mhz);
+        pd = 1'b1;
+        #200;
+        pd = 1'b0;
+    endtask
+
     // Power down, release pd at a chosen phase of ref_clk and follow one search
     task automatic search(input string name, input real release_phase_ns);
         logic [2:0] code_expected;
@@ -210,10 +218,7 @@ module tb_vco_band_search;
         search("slow after band_err", 4.0);
 
         // pd in the middle of the second window
-        set_plan(285.0, 570.0);
-        pd = 1'b1;
-        #200;
-        pd = 1'b0;
+        power_cycle(285.0, 570.0);
         wait (dut.window);
         wait (!dut.window);
         wait (dut.window);
@@ -227,10 +232,7 @@ module tb_vco_band_search;
         search("fast after pd mid-window", 6.0);
 
         // rst_n pulse mid-search
-        set_plan(285.0, 570.0);
-        pd = 1'b1;
-        #200;
-        pd = 1'b0;
+        power_cycle(285.0, 570.0);
         #(30 * REF_PERIOD_NS);
         rst_n = 1'b0;
         #1;

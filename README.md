@@ -38,13 +38,15 @@ in `signoff/pending`.
 | time to within 1% after enable, ns (`wake.settle_ns`) | | | 31.6 | 40.1 | 23.4 |
 | power at 400 MHz, mW (`power.total_mw`) | at most 1.2 at tt | 0.6 | 0.689 | not run | not run |
 | power-down current, uA (`pdcurrent.idd_ua`) | at most 2 | 1 | 0.021 | 0.015 | 0.483 |
-| phase noise at 1 MHz, estimate from `.noise`, dBc/Hz (`noise.pn_1mhz_dbc`, stretch) | at most -85 | | -84.6 | -87.2 | -84.0 |
+| phase noise at 1 MHz, estimate from `.noise`, dBc/Hz (`noise.pn_1mhz_dbc`, stretch) | at most -85 | | -85.8 | -88.5 | -85.6 |
 | duty cycle, % (`search.duty_pct`, stretch) | 45 to 55 | | 47.9 | 50.2 | 46.9 |
+| unknown outputs after reset, Icarus (`logic.reset_unknowns`) | 0 | | 0, run once with no corners | | |
 
 With ten fixed-seed mismatch samples at tt_1v80_27c, the frequency at 0.8 V is at most 321.9 MHz
 and the frequency at 1.2 V at least 470.4 MHz. The power aim of 0.6 mW is missed by 15%, because
-the ring draws about 1.6 times its bias current (see `doc/design_notes.rst`), and the phase-noise
-estimate misses its stretch limit at tt and ff. Both of these are within the limits that gate.
+the mirror, ring and buffer draw 257 uA beyond a 110 uA bias in the ring bench at tt, against the
+200 uA planned (see `doc/design_notes.rst`). The power is still
+within its limit of 1.2 mW.
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`.
 
