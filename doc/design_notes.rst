@@ -145,3 +145,11 @@ its swing follows the supply. In the whole circuit the search therefore ends at 
 corners, at 408.4, 398.5 and 384.8 MHz (search bench). The band steps are smaller than planned at
 ss, which leaves the spare codes above and below 3 as margin for mismatch and for the crossings of
 process, supply and temperature that have not been run yet.
+
+Phase-noise estimate
+--------------------
+
+The noise bench first held code 4 and read -84.6 dBc/Hz at tt_1v80_27c and -84.0 at ff_1v98_85c,
+against the stretch limit of -85. Code 4 is not the band that the search selects, and its gain is
+not the gain of the selected band. The bench now holds code 3, which the search selects at all
+three corners, and reads -85.8, -88.5 and -85.6 dBc/Hz at tt, ss and ff.
