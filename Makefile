@@ -7,6 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .DEFAULT_GOAL := all
 
 include rtl/logic.mk
+include layout/layout.mk
 
 .PHONY: all build results test signoff pytest
 

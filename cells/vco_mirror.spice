@@ -10,7 +10,7 @@ xc vbp vbpc x vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd
 
 * cascode gate bias from vbref
 * sink as the reference diode, about 10 uA
-xbsink vbpc vbref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbsink vbpc vbref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * long diode, which keeps the cascode in saturation at ss only; at tt and ff it is in triode
 xbdiode vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -20,7 +20,7 @@ xsw1 rbot en vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58
 xsw2 rbot en vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * standing sink
-xsink src vbref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ DAC unit copy, keeps gm up at low control
+xsink src vbref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ DAC unit copy, keeps gm up at low control
 
 * reference, 18 resistor units matching R_s
 xrsw rtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 20 mV drop at 11 uA
@@ -42,7 +42,9 @@ xrr15 r14 r15 vss sky130_fd_pr__res_high_po w=0.69 l=9.9
 xrr16 r15 r16 vss sky130_fd_pr__res_high_po w=0.69 l=9.9
 xrr17 r16 r17 vss sky130_fd_pr__res_high_po w=0.69 l=9.9
 xrr18 r17 vbref vss sky130_fd_pr__res_high_po w=0.69 l=9.9
-xdiode vbref vbref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as the sink and DAC units
+* 4 um^2 of gate, because the flicker noise of the reference path dominates the control-path
+* noise; more area would slow vbref's wake at ss_1v62_m20c
+xdiode vbref vbref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same as the sink and DAC units
 
 * power-down clamp
 xclamp vbref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, only holds vbref at vss

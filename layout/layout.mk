@@ -1,0 +1,14 @@
+# Drawn blocks: each layout/CELL.tcl is a Magic script that writes CELL.gds in its run folder
+
+LAYOUT_CELLS := vco_vi vco_dac vco_ring
+LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+
+layout: $(LAYOUT_GDS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
+	test -s $@
