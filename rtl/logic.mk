@@ -13,9 +13,9 @@ build/rtl/vco_band_search_cosim.vvp: rtl/vco_band_search_cosim.sv $(LOGIC_RTL)
 
 logic-cells: build/logic/vco_band_search_cells.spice
 
-build/logic/vco_band_search_cells.json: rtl/synth_cells.ys $(LOGIC_RTL)
+build/logic/vco_band_search_cells.json: rtl/synth_cells.tcl $(LOGIC_RTL)
 	mkdir -p $(@D)
-	yosys -q -l build/logic/synth_cells.log -s rtl/synth_cells.ys
+	yosys -q -l build/logic/synth_cells.log -c rtl/synth_cells.tcl
 
 build/logic/vco_band_search_cells.spice: build/logic/vco_band_search_cells.json rtl/cells_to_spice.py
 	python3 rtl/cells_to_spice.py $< $@
