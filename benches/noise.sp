@@ -20,19 +20,39 @@ vband0 band0 0 {vdd}
 vband1 band1 0 {vdd}
 rband2 band2 0 1k
 
+* probes that sum the two branches with their weights, set in the control section
+.param weight_vbp = 0
+.param weight_vbn = 0
+ebranch_p branches branch_mid xcore.vbp 0 {weight_vbp}
+ebranch_n branch_mid 0 xcore.vbn 0 {weight_vbn}
+
 .control
 
-* control-path noise at the mirror input, referred to vctrl
-* ngspice cannot analyse noise around an oscillation, so this is the small-signal noise of the
-* bias path at its operating point, which is the estimate the phase-noise row asks for.
-noise v(xcore.vbp) vsrc dec 10 100k 10Meg
-setplot noise1
-let noise_frequency = frequency[10]
-let vn = inoise_spectrum[10]
-let vn_nv = vn * 1e9
-echo "noise_frequency_hz = $&noise_frequency"
+* control-path noise of both bias branches, referred to vctrl
+* vbp sets the rising edges and vbn the falling ones, so each branch is referred to vctrl by its
+* own small-signal gain and weighted by half. The sum is formed by two probes outside the macro,
+* so the noise of the shared reference path adds with its correlation.
+ac lin 1 1Meg 1Meg
+let gain_vbp = real(v(xcore.vbp))
+let gain_vbn = real(v(xcore.vbn))
+let weight_vbp = 0.5 / gain_vbp
+let weight_vbn = 0.5 / gain_vbn
+echo "gain_vbp_v_per_v = $&gain_vbp"
+echo "gain_vbn_v_per_v = $&gain_vbn"
+alterparam weight_vbp = $&weight_vbp
+alterparam weight_vbn = $&weight_vbn
+reset
+noise v(branches) vsrc lin 1 1Meg 1Meg 1
+let vn_nv = inoise_spectrum * 1e9
 echo "vn_1mhz_nv = $&vn_nv"
-set vn_kept = "$&vn"
+
+* each branch alone, for the design notes
+noise v(xcore.vbp) vsrc lin 1 1Meg 1Meg 1
+let vn_vbp_nv = inoise_spectrum * 1e9
+echo "vn_vbp_1mhz_nv = $&vn_vbp_nv"
+noise v(xcore.vbn) vsrc lin 1 1Meg 1Meg 1
+let vn_vbn_nv = inoise_spectrum * 1e9
+echo "vn_vbn_1mhz_nv = $&vn_vbn_nv"
 
 * gain from two short runs at 0.95 and 1.05 V
 * Each transient is a plot of its own, so results pass between them as shell variables.
@@ -53,10 +73,7 @@ let half = v(vdd)[0] / 2
 meas tran high_first when v(clk_out)=$&half rise=40
 meas tran high_last when v(clk_out)=$&half rise=100
 let freq_high = 60 / (high_last - high_first)
-let gain = (freq_high - $freq_low_kept) / 0.1
-let pn = 10 * log10(gain^2 * $vn_kept^2 / (2 * 1e12))
-let gain_mhz = gain / 1e6
+let gain_mhz = (freq_high - $freq_low_kept) / 0.1 / 1e6
 echo "gain_mhz_per_v = $&gain_mhz"
-echo "pn_1mhz_dbc = $&pn"
 .endc
 .end

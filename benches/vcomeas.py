@@ -3,6 +3,7 @@
 
 import math
 import os
+import re
 import sys
 
 
@@ -216,6 +217,33 @@ def phase_noise_dbc(gain_hz_per_v, noise_v_per_rthz, offset_hz):
     return 10.0 * math.log10(gain_hz_per_v ** 2 * noise_v_per_rthz ** 2 / (2.0 * offset_hz ** 2))
 
 
+def read_printed(path):
+    """Figures that a deck printed as 'name = number', by name."""
+    printed = {}
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*", line)
+        if not match:
+            continue
+        try:
+            printed[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"{match.group(1)} is not a number in {path}: {match.group(2)}")
+    return printed
+
+
+def noise_figures(printed, offset_hz=1e6):
+    """Phase-noise estimate from the control-input density and the gain the noise deck printed."""
+    for name in ("vn_1mhz_nv", "gain_mhz_per_v"):
+        if name not in printed:
+            raise MeasureError(f"the noise deck printed no {name}")
+    pn = phase_noise_dbc(printed["gain_mhz_per_v"] * 1e6, printed["vn_1mhz_nv"] * 1e-9, offset_hz)
+    return {"pn_1mhz_dbc": pn}, []
+
+
 # benches
 
 BAND = ["v(band0)", "v(band1)", "v(band2)"]
@@ -330,25 +358,30 @@ FIGURES = {
     "research": research_figures,
     "sweep": sweep_figures,
     "wake": wake_figures,
+    "noise": noise_figures,
 }
+
+# what each bench's figures are read from: a reader and the file in the run folder
+INPUTS = {"noise": (read_printed, "run.log")}
 
 
 def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in FIGURES:
         print("usage: vcomeas.py BENCH [TABLE]  (BENCH is one of "
-              + ", ".join(sorted(FIGURES)) + "; TABLE defaults to $SIGNOFF_DIR/BENCH.dat)",
+              + ", ".join(sorted(FIGURES)) + "; TABLE defaults to $SIGNOFF_DIR/BENCH.dat, or run.log for noise)",
               file=sys.stderr)
         return 2
     bench = argv[1]
+    reader, name = INPUTS.get(bench, (read_table, f"{bench}.dat"))
     if len(argv) == 3:
         path = argv[2]
     elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], f"{bench}.dat")
+        path = os.path.join(os.environ["SIGNOFF_DIR"], name)
     else:
         print("vcomeas: no table named and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        figures, lines = FIGURES[bench](read_table(path))
+        figures, lines = FIGURES[bench](reader(path))
     except MeasureError as error:
         print(f"vcomeas: {error}", file=sys.stderr)
         return 1

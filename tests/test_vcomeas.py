@@ -282,3 +282,29 @@ def test_phase_noise_known_answer():
     assert vcomeas.phase_noise_dbc(520e6, 150e-9, 1e6) == pytest.approx(-85.1, abs=0.1)
     with pytest.raises(vcomeas.MeasureError):
         vcomeas.phase_noise_dbc(-520e6, 150e-9, 1e6)
+
+
+def write_log(tmp_path, text):
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    return str(path)
+
+
+def test_noise_figures_from_log(tmp_path):
+    # twice the density gives 6 dB more, twice the gain too
+    log = write_log(tmp_path, "Circuit: noise\nvn_1mhz_nv = 150\nstray text = here\ngain_mhz_per_v = 520\n")
+    figures, _ = vcomeas.noise_figures(vcomeas.read_printed(log))
+    assert figures["pn_1mhz_dbc"] == pytest.approx(-85.1, abs=0.1)
+    doubled = write_log(tmp_path, "vn_1mhz_nv = 300\ngain_mhz_per_v = 520\n")
+    assert vcomeas.noise_figures(vcomeas.read_printed(doubled))[0]["pn_1mhz_dbc"] == pytest.approx(-79.1, abs=0.1)
+
+
+def test_noise_figures_missing_or_garbled(tmp_path):
+    with pytest.raises(vcomeas.MeasureError):
+        vcomeas.noise_figures(vcomeas.read_printed(write_log(tmp_path, "vn_1mhz_nv = 150\n")))
+    with pytest.raises(vcomeas.MeasureError):
+        vcomeas.read_printed(write_log(tmp_path, "vn_1mhz_nv = 1.5e-x\ngain_mhz_per_v = 520\n"))
+    with pytest.raises(vcomeas.MeasureError):
+        vcomeas.read_printed(str(tmp_path / "absent.log"))
+    with pytest.raises(vcomeas.MeasureError):
+        vcomeas.noise_figures(vcomeas.read_printed(write_log(tmp_path, "vn_1mhz_nv = 150\ngain_mhz_per_v = -520\n")))
