@@ -13,7 +13,7 @@ TOP = "vco_band_search"
 SUBCKT = "vco_band_search_cells"
 
 # Cell types that rtl/synth_cells.tcl allows. signoff/vco.toml lists the ones that it places now;
-# buf_1 and xor2_1 are allowed but not placed, and would need an entry there if they appeared.
+# buf_1 is allowed but not placed, and would need an entry there if it appeared.
 KNOWN_CELLS = (
     "sky130_fd_sc_hd__inv_1",
     "sky130_fd_sc_hd__buf_1",

@@ -2,8 +2,8 @@
 // The reference domain runs a fixed schedule and sends only a 16-cycle counting window to the VCO/4
 // domain, which counts, compares with THRESHOLD and keeps or clears each trial bit from b2 down to b0.
 // Nothing returns from the divided domain, so done rises on the reference schedule at most 61
-// cycles after pd falls, and the divider then stops with the band code held. band_ovr applies
-// band_in without a search.
+// cycles after pd falls, and the divider and the reference clock then stop with the band code held.
+// band_ovr applies band_in without a search.
 
 `timescale 1ns / 1ps
 
@@ -54,10 +54,29 @@ module vco_band_search #(
     // pd and reset synchroniser
     logic ref_arst_n;
     logic ref_rst_n;
+    logic ref_domain_clk;
 
     assign ref_arst_n = rst_n & ~pd;
 
-    vco_band_search_sync ref_sync (.clk(ref_gated), .arst_n(ref_arst_n), .q(ref_rst_n));
+    vco_band_search_sync ref_sync (.clk(ref_domain_clk), .arst_n(ref_arst_n), .q(ref_rst_n));
+
+    // Reference domain clock stop
+    // After done the schedule has nothing left to do, so its clock is stopped to save the 50 MHz
+    // clock power. The enable changes only on the falling edge, while the clock is low, so the gate
+    // makes no runt pulse. pd or rst_n sets it again, and the next search starts with the clock on.
+    logic ref_enable;
+    logic done_ref;
+
+    always_ff @(negedge ref_gated or negedge ref_arst_n) begin
+        if (!ref_arst_n) ref_enable <= 1'b1;
+        else             ref_enable <= ~done_ref;
+    end
+
+    vco_band_search_clock_gate ref_clock_gate (
+        .clk   (ref_gated),
+        .enable(ref_enable),
+        .gated (ref_domain_clk)
+    );
 
     // Reference schedule
     // done rises three reference cycles after the last window closes. The last compare needs up to
@@ -68,7 +87,6 @@ module vco_band_search #(
     logic                 window_next;
     logic                 search_open;
     logic                 search_run;
-    logic                 done_ref;
 
     assign step_next = (step == STEP_BITS'(DONE_STEP)) ? step : step + 1'b1;
 
@@ -81,7 +99,7 @@ module vco_band_search #(
         end
     end
 
-    always_ff @(posedge ref_gated or negedge ref_rst_n) begin
+    always_ff @(posedge ref_domain_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
             step        <= '0;
             window      <= 1'b0;
@@ -178,6 +196,19 @@ module vco_band_search_ref_gate (
 );
 
     assign ref_gate_n = ~(ref_clk & ~pd);
+
+endmodule
+
+
+// AND of a clock with an enable that changes only while the clock is low. A module of its own, so
+// that synthesis keeps it a plain gate in the clock path.
+module vco_band_search_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated
+);
+
+    assign gated = clk & enable;
 
 endmodule
 

@@ -113,6 +113,11 @@ module tb_vco_band_search;
 
     always @(posedge ref_clk) ref_cycles++;
 
+    // Clock edges of the reference domain, behind its stop gate
+    int ref_domain_edges = 0;
+
+    always @(posedge dut.ref_domain_clk) ref_domain_edges++;
+
     task automatic set_plan(input real f0_mhz, input real f7_mhz);
         plan_f0_mhz   = f0_mhz;
         plan_step_mhz = (f7_mhz - f0_mhz) / 7;
@@ -132,6 +137,7 @@ module tb_vco_band_search;
         bit         err_expected;
         int         cycles;
         int         edges_before;
+        int         ref_edges_before;
 
         code_expected = expected_code();
         err_expected  = expected_err();
@@ -165,8 +171,10 @@ module tb_vco_band_search;
 
         #1;
         edges_before = divider_edges;
+        ref_edges_before = ref_domain_edges;
         #(10 * REF_PERIOD_NS);
         check(divider_edges == edges_before, {name, ": divider stopped after done"});
+        check(ref_domain_edges == ref_edges_before, {name, ": reference domain clock stopped after done"});
         check(band == code_expected && done, {name, ": band and done hold"});
 
         $display("%-34s plan %6.1f to %6.1f MHz, code %0d, band_err %0b, %0d cycles", name,
