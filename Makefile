@@ -13,7 +13,7 @@ include layout/layout.mk
 
 all: results
 
-build: logic-cosim logic-cells
+build: logic-cosim logic-cells layout
 
 # typical whole-circuit search and sweep, then the results table
 results: build

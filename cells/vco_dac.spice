@@ -2,8 +2,10 @@
 
 .subckt vco_dac vss vbref b0 b1 b2 iout
 
+* The layout adds two dummy units with their switches, all tied to vss, which LVS drops.
+
 * b0, 1 unit
-xs0 iout b0 d0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ code switch, tens of mV at 11 uA
+xs0 iout b0 d0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ code switch, 0.19 to 0.36 V across it at ss to ff (dac_ratio bench, schematic)
 xu0 d0 vbref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy of the vbref diode, 11 uA at tt
 
 * b1, 2 units
@@ -21,9 +23,5 @@ xs5 iout b2 d5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xu5 d5 vbref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs6 iout b2 d6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xu6 d6 vbref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* wire-load estimates
-cwref vbref vss 15f
-cwout iout vss 15f
 
 .ends vco_dac
