@@ -34,3 +34,21 @@ signoff: build
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
+
+# crossings of the specification's ranges beyond the sign-off corners, outside CI
+# CROSSINGS_NETLIST=schematic runs the schematics where a block is drawn.
+CROSSINGS := ss_1v98_m20c ff_1v62_85c ss_rclow_1v62_m20c ff_rchigh_1v98_85c ss_1v62_85c sf_1v80_27c fs_1v80_27c
+CROSSINGS_NETLIST ?= extracted
+CROSSINGS_BENCHES := ring vi_dac search sweep wake
+CROSSINGS_DIR := build/crossings/$(CROSSINGS_NETLIST)
+
+.PHONY: crossings
+
+crossings: $(CROSSINGS:%=$(CROSSINGS_DIR)/%.log)
+	$(PYTHON) benches/crossings_table.py $(CROSSINGS_NETLIST) $^ > doc/crossings_$(CROSSINGS_NETLIST).rst
+
+# A corner whose benches fail still gives its log, so the table records the failure.
+$(CROSSINGS_DIR)/%.log: build
+	mkdir -p $(@D)
+	-signoff sim benches/crossings.toml $(CROSSINGS_BENCHES) --corner $* --samples 0 -j 1 \
+		--out $(CROSSINGS_DIR)/$* $(if $(filter schematic,$(CROSSINGS_NETLIST)),--schematic) > $@ 2>&1
