@@ -1,6 +1,6 @@
 # Drawn blocks: each layout/CELL.tcl is a Magic script that writes CELL.gds in its run folder
 
-LAYOUT_CELLS := vco_vi vco_dac vco_ring
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
