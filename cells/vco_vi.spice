@@ -49,9 +49,4 @@ xdiode vbref vbref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.
 * power-down clamp
 xclamp vbref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, only holds vbref at vss
 
-* wire-load estimates
-cwsrc src vss 15f
-cwref vbref vss 20f
-cwout iout vss 20f
-
 .ends vco_vi
