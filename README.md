@@ -50,6 +50,13 @@ within its limit of 1.2 mW.
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`.
 
+## Stability and start-up
+
+No row of the sign-off covers loop stability or start-up, because the macro has neither a feedback
+amplifier nor a self-biased block. The V-to-I converter takes its current from the control voltage
+through R_s and its reference from a resistor, the mirror and the DAC copy those currents open-loop,
+and the ring starts from a defined stopped state set by en.
+
 ## Ports
 
 | port | direction | description |
