@@ -4,11 +4,14 @@
 
 * stage 1, NAND with en
 * starver and cascode copy the mirror 1:1
+* The layout draws each finger as its own device. signoff's HSPICE compatibility mode gives an
+* nf=8 or nf=4 device exactly the current of its fingers (plain ngspice gives the starvers 3 to
+* 7% more at tt), so the nf values stay.
 xps1 sa1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xpc1 sp1 vbpc sa1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * lvt inverter PMOS for headroom at ss
 * Its source is the shared middle diffusion to keep the virtual rail light. The inverter gates
-* are the whole stage load, and W=9 sets both f(110 uA) and the unstarved f_max.
+* and the drawn wiring are the whole stage load, and W=9 sets both f(110 uA) and the unstarved f_max.
 xpi1 n1 out sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 nf=2 ad=2.61 as=1.305 pd=19.16 ps=9.58
 xni1 n1 out se1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xne1 se1 en sn1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -55,12 +58,5 @@ xpd2 n2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xpu3 n3 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpd4 n4 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpu5 out en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire-load estimates
-cw1 n1 vss 3f
-cw2 n2 vss 3f
-cw3 n3 vss 3f
-cw4 n4 vss 3f
-cw5 out vss 4f
 
 .ends vco_ring
