@@ -1,0 +1,286 @@
+"""Known-answer tests of the figures that the block benches in benches/blocks compute in ngspice."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+BENCHES = os.path.join(ROOT, "benches", "blocks")
+STANDINS = os.path.join(HERE, "cases", "blocks")
+
+VDD = 1.8
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+
+# parameters of the stand-ins, overridden case by case
+BASE = {
+    "nfet_kp": 100e-6, "nfet_vt": 0.4, "pfet_kp": 10e-6, "pfet_vt": 0.4,
+    "vi_i0": 60e-6, "vi_g": 147.5e-6, "vi_a": 0.0, "vi_tau": 5e-9, "vi_enable_wired": 1,
+    "vi_vbref": 0.55, "vi_vbref_slope": 0.25e6, "vi_iref": 20e-6,
+    "mirror_drop": 0.8, "mirror_vx": 1.3, "mirror_vbpc": 0.75, "mirror_ohms": 1e4,
+    "dac_r0": 1.0, "dac_r1": 1.0, "dac_r2": 1.0, "dac_leak": 0.0,
+    "ring_f": 400e6, "ring_i": 216e-6, "ring_start": 3e-9, "ring_settle": 40e-9,
+    "ring_wake_f": 440e6, "ring_wake_i": 300e-6,
+    "ring_fmax": 900e6, "ring_b": 110e-6 * (1 / 400e6 - 1 / 900e6), "ring_excess": 0.1, "ring_tau": 10e-9,
+    "ring_ceff": 300e-15, "ring_hr_ps": 0.023, "ring_hr_pc": -0.22, "ring_hr_ns": 0.08, "ring_hr_swing": 0.05,
+    "buf_i": 100e-6, "buf_leak": 20e-9,
+}
+
+
+# running a deck on stand-ins
+
+def standin_deck(deck, standins, params):
+    """The deck with its models and cells dropped, as signoff does, and the stand-ins in their place."""
+    with open(os.path.join(BENCHES, deck)) as handle:
+        lines = handle.read().splitlines()
+    body = [line for line in lines[1:] if not line.lower().startswith((".lib", ".include"))]
+    header = [lines[0]]
+    if not any(re.match(r"\.param\s+vdd\s*=", line, re.I) for line in body):
+        header.append(f".param vdd={VDD}")
+    header += [f".param {name}={value!r}" for name, value in params.items()]
+    header += [f".include {os.path.join(STANDINS, name)}" for name in standins]
+    return "\n".join(header + body) + "\n"
+
+
+def run_deck(tmp_path, deck, standins, timeout=60, **overrides):
+    """Runs the deck in plain ngspice and returns what it printed as name = value, values as text."""
+    assert shutil.which("ngspice"), "ngspice is not on the path"
+    params = dict(BASE, **overrides)
+    path = tmp_path / deck
+    path.write_text(standin_deck(deck, standins + ["kit_standin.spice"], params))
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=timeout)
+    (tmp_path / "ngspice.log").write_text(result.stdout + result.stderr)
+    printed = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            printed[match.group(1)] = match.group(2)
+    return printed
+
+
+def number(printed, name):
+    """A printed figure as a float; a figure that is missing or not a finite number fails."""
+    assert name in printed, f"{name} was not printed"
+    text = printed[name]
+    try:
+        value = float(text)
+    except ValueError:
+        pytest.fail(f"{name} = {text!r} is not a number")
+    assert math.isfinite(value), f"{name} = {text}"
+    return value
+
+
+def unprinted(printed, name):
+    """True when the deck gave no number for the figure."""
+    try:
+        return not math.isfinite(float(printed.get(name, "")))
+    except ValueError:
+        return True
+
+
+# vi_gain.sp
+
+VI_GAIN = ["vco_vi.spice", "vco_mirror.spice", "vco_dac.spice"]
+
+
+@pytest.mark.parametrize("g, curvature", [(147.5e-6, 3e-3), (-80e-6, -2e-3), (147.5e-6, 0.0)])
+def test_vi_gain_central_difference(tmp_path, g, curvature):
+    # The curvature moves a one-sided difference by 30 uA/V and leaves a central one exact.
+    printed = run_deck(tmp_path, "vi_gain.sp", VI_GAIN, vi_g=g, vi_a=curvature)
+    assert number(printed, "g_uav") == pytest.approx(g * 1e6, rel=1e-4)
+    assert number(printed, "vbref_mv") == pytest.approx(BASE["vi_vbref"] * 1e3, rel=1e-6)
+    assert number(printed, "vbp_mv") == pytest.approx((VDD - BASE["mirror_drop"]) * 1e3, rel=1e-6)
+
+
+@pytest.mark.parametrize("tau", [5e-9, 12e-9])
+def test_vi_gain_wake(tmp_path, tau):
+    # The return current is the output plus the constant reference, and 1% is taken of their sum.
+    # An RC driven by the 200 ps enable ramp lags its step response by the factor k below.
+    printed = run_deck(tmp_path, "vi_gain.sp", VI_GAIN, vi_tau=tau)
+    ramp = 200e-12
+    k = tau / ramp * (math.exp(ramp / tau) - 1)
+    total = BASE["vi_i0"] + BASE["vi_iref"]
+    expected = tau * math.log(100 * k * BASE["vi_i0"] / total)
+    assert number(printed, "wake_ns") == pytest.approx(expected * 1e9, abs=0.1)
+
+
+@pytest.mark.xfail(strict=True, reason="vi_gain.sp prints wake_ns = -10 for a block that ignores en, "
+                   "because no sample is late and the time of the last late one defaults to zero")
+def test_vi_gain_wake_without_enable_prints_nothing(tmp_path):
+    printed = run_deck(tmp_path, "vi_gain.sp", VI_GAIN, vi_enable_wired=0)
+    assert unprinted(printed, "wake_ns"), f"wake_ns = {printed.get('wake_ns')}"
+
+
+def test_vi_gain_unsolved_sweep_prints_nothing(tmp_path):
+    printed = run_deck(tmp_path, "vi_gain.sp", ["vco_vi_shorted.spice", "vco_mirror.spice", "vco_dac.spice"])
+    for name in ("g_uav", "vbref_mv", "vbp_mv", "wake_ns"):
+        assert unprinted(printed, name), f"{name} = {printed.get(name)}"
+
+
+# dac_ratio.sp
+
+DAC_RATIO = ["vco_vi.spice", "vco_mirror.spice", "vco_dac.spice"]
+
+
+def unit_average(start, stop):
+    """Mean of the unit current while vbref ramps, from the square law of the nfet stand-in."""
+    def overdrive(time):
+        return BASE["vi_vbref"] + BASE["vi_vbref_slope"] * time - BASE["nfet_vt"]
+    low, high = overdrive(start), overdrive(stop)
+    return 0.5 * BASE["nfet_kp"] * 4 * (high ** 3 - low ** 3) / (3 * (high - low))
+
+
+@pytest.mark.parametrize("weights, leak", [((0.97, 1.02, 0.995), 50e-9), ((1.02, 0.995, 0.97), 0.0)])
+def test_dac_ratio_weights(tmp_path, weights, leak):
+    # vbref ramps, so the unit current differs from one code window to the next, and a bit
+    # judged against the copy of another window would be off by 20% or more.
+    b0, b1, b2 = weights
+    printed = run_deck(tmp_path, "dac_ratio.sp", DAC_RATIO, dac_r0=b0, dac_r1=b1, dac_r2=b2, dac_leak=leak)
+    assert number(printed, "b0_ratio") == pytest.approx(b0, abs=1e-4)
+    assert number(printed, "b1_ratio") == pytest.approx(b1, abs=1e-4)
+    assert number(printed, "b2_ratio") == pytest.approx(b2, abs=1e-4)
+    assert number(printed, "unit_ua") == pytest.approx(unit_average(360e-9, 400e-9) * 1e6, rel=1e-3)
+    assert number(printed, "off_na") == pytest.approx(leak * 1e9, abs=1e-3)
+
+
+def test_dac_ratio_unsolved_circuit_prints_nothing(tmp_path):
+    printed = run_deck(tmp_path, "dac_ratio.sp", ["vco_vi_shorted.spice", "vco_mirror.spice", "vco_dac.spice"])
+    for name in ("b0_ratio", "b1_ratio", "b2_ratio", "unit_ua", "off_na"):
+        assert unprinted(printed, name), f"{name} = {printed.get(name)}"
+
+
+# ring.sp
+
+RING = ["vco_mirror.spice", "vco_ring_biased.spice", "vco_buf.spice"]
+RING_CURRENTS = [80e-6, 110e-6, 135e-6, 160e-6]
+
+
+def ring_rises(params, current, enable, count, after, offset=0.3):
+    """Rising edges of the biased ring stand-in, from its phase in closed form.
+
+    The enable and the bias current ramp over 100 ps, which we take as a step at its middle."""
+    settled = current / (current / params["ring_fmax"] + params["ring_b"])
+    excess, tau = params["ring_excess"], params["ring_tau"]
+    start = enable + 50e-12
+
+    def phase(time):
+        return settled * (time - start + excess * tau * (1 - math.exp(-(time - start) / tau)))
+
+    edges = []
+    cycle = 0
+    while len(edges) < count:
+        target = cycle + offset
+        low, high = start, start + (target + 1) / settled
+        for _ in range(100):
+            middle = (low + high) / 2
+            low, high = (middle, high) if phase(middle) < target else (low, middle)
+        if low > after:
+            edges.append(low)
+        cycle += 1
+    return edges
+
+
+def ring_expected(params):
+    freqs = []
+    for current in RING_CURRENTS:
+        edges = ring_rises(params, current, 5e-9, 31, 60e-9)
+        freqs.append(30 / (edges[30] - edges[0]))
+    edges = ring_rises(params, 110e-6, 2e-6, 71, 2e-6)
+    periods = [edges[k + 1] - edges[k] for k in range(70)]
+    settled = sum(periods[50:70]) / 20
+    late = [k for k in range(70) if abs(periods[k] / settled - 1) > 0.01]
+    steps = [(freqs[k + 1] - freqs[k]) / (RING_CURRENTS[k + 1] - RING_CURRENTS[k]) for k in range(3)]
+    return {
+        "f80_mhz": freqs[0] / 1e6, "f110_mhz": freqs[1] / 1e6,
+        "f135_mhz": freqs[2] / 1e6, "f160_mhz": freqs[3] / 1e6,
+        "fmax_mhz": params["ring_fmax"] / 1e6,
+        "gain110_mhz_per_ua": params["ring_b"] * freqs[1] ** 2 / 110e-6 ** 2 / 1e12,
+        "ring_gain_ratio": max(steps) / min(steps),
+        "supply110_ua": (params["ring_ceff"] * VDD * freqs[1] + params["buf_i"] + params["buf_leak"]) * 1e6,
+        "duty_pct": 40.0,
+        "wake_ns": (edges[late[-1] + 1] - 2e-6) * 1e9,
+        "pd_leak_ua": params["buf_leak"] * 1e6,
+    }
+
+
+# With a negative ring_fmax the frequency bends up, so the largest step is the last one.
+@pytest.mark.parametrize("fmax, f110", [(900e6, 400e6), (-2000e6, 400e6)])
+def test_ring_figures(tmp_path, fmax, f110):
+    params = dict(BASE, ring_fmax=fmax, ring_b=110e-6 * (1 / f110 - 1 / fmax))
+    printed = run_deck(tmp_path, "ring.sp", RING, ring_fmax=params["ring_fmax"], ring_b=params["ring_b"])
+    expected = ring_expected(params)
+    first_step = (expected["f110_mhz"] - expected["f80_mhz"]) / 30
+    last_step = (expected["f160_mhz"] - expected["f135_mhz"]) / 25
+    assert (first_step > last_step) == (fmax > 0)
+    for name in ("f80_mhz", "f110_mhz", "f135_mhz", "f160_mhz"):
+        assert number(printed, name) == pytest.approx(expected[name], rel=2e-4), name
+    for name in ("fmax_mhz", "gain110_mhz_per_ua", "ring_gain_ratio", "supply110_ua", "pd_leak_ua"):
+        assert number(printed, name) == pytest.approx(expected[name], rel=2e-3), name
+    assert number(printed, "duty_pct") == pytest.approx(expected["duty_pct"], abs=0.05)
+    assert number(printed, "wake_ns") == pytest.approx(expected["wake_ns"], abs=0.1)
+
+
+def test_ring_headroom(tmp_path):
+    # The stand-in swings each margin by 50 mV in step with n3, so the edge it is read on shows.
+    printed = run_deck(tmp_path, "ring.sp", RING)
+    swing = BASE["ring_hr_swing"]
+    mirror = (VDD - BASE["mirror_vx"]) - (BASE["mirror_drop"] - BASE["pfet_vt"])
+    cascode = (BASE["mirror_vx"] - (VDD - BASE["mirror_drop"])) - (BASE["mirror_vx"] - BASE["mirror_vbpc"] - BASE["pfet_vt"])
+    assert number(printed, "hr_mirror_mv") == pytest.approx(mirror * 1e3, abs=0.5)
+    assert number(printed, "hr_cascode_mv") == pytest.approx(cascode * 1e3, abs=0.5)
+    assert number(printed, "hr_pstarver_mv") == pytest.approx((BASE["ring_hr_ps"] + swing) * 1e3, abs=0.5)
+    assert number(printed, "hr_pcascode_mv") == pytest.approx((BASE["ring_hr_pc"] + swing) * 1e3, abs=0.5)
+    assert number(printed, "hr_nstarver_mv") == pytest.approx((BASE["ring_hr_ns"] - swing) * 1e3, abs=0.5)
+
+
+@pytest.fixture(scope="module")
+def stopped_ring(tmp_path_factory):
+    return run_deck(tmp_path_factory.mktemp("stopped"), "ring.sp",
+                    ["vco_mirror.spice", "vco_ring_stopped.spice", "vco_buf.spice"])
+
+
+def test_ring_stopped_prints_no_frequency(stopped_ring):
+    for name in ("f80_mhz", "f110_mhz", "f135_mhz", "f160_mhz", "fmax_mhz", "gain110_mhz_per_ua",
+                 "ring_gain_ratio", "supply110_ua", "duty_pct"):
+        assert unprinted(stopped_ring, name), f"{name} = {stopped_ring.get(name)}"
+
+
+@pytest.mark.xfail(strict=True, reason="ring.sp prints wake_ns = 0 for a ring that never starts, because "
+                   "the edge times keep the 0 to 70 that vector(71) filled them with")
+def test_ring_stopped_prints_no_wake(stopped_ring):
+    assert unprinted(stopped_ring, "wake_ns"), f"wake_ns = {stopped_ring.get('wake_ns')}"
+
+
+@pytest.mark.xfail(strict=True, reason="ring.sp prints 0, 1000, 2000, 3000 and 4000 mV of headroom when "
+                   "n3 has no 20th edge, because headroom keeps the 0 to 4 that vector(5) filled it with")
+def test_ring_stopped_prints_no_headroom(stopped_ring):
+    for name in ("hr_mirror_mv", "hr_cascode_mv", "hr_pstarver_mv", "hr_pcascode_mv", "hr_nstarver_mv"):
+        assert unprinted(stopped_ring, name), f"{name} = {stopped_ring.get(name)}"
+
+
+# ring_cap.sp
+
+RING_CAP = ["vco_vi.spice", "vco_dac.spice", "vco_mirror.spice", "vco_ring.spice", "vco_buf.spice"]
+
+
+@pytest.mark.parametrize("freq, current", [(400e6, 216e-6), (350e6, 180e-6)])
+def test_ring_cap(tmp_path, freq, current):
+    # The stand-in runs 10% fast on more current for its first 40 ns, which the window must skip,
+    # and its ripple averages out only over whole periods. The buffer's supply must not count.
+    printed = run_deck(tmp_path, "ring_cap.sp", RING_CAP, ring_f=freq, ring_i=current)
+    bias = 0.5 * BASE["pfet_kp"] * 80 * (BASE["mirror_drop"] - BASE["pfet_vt"]) ** 2
+    assert number(printed, "freq_mhz") == pytest.approx(freq / 1e6, rel=1e-4)
+    assert number(printed, "iring_ua") == pytest.approx(current * 1e6, rel=1e-3)
+    assert number(printed, "ibias_ua") == pytest.approx(bias * 1e6, rel=1e-4)
+    assert number(printed, "ceff_ff") == pytest.approx(current / (freq * VDD) * 1e15, rel=1e-3)
+
+
+def test_ring_cap_stopped_prints_nothing(tmp_path):
+    printed = run_deck(tmp_path, "ring_cap.sp", RING_CAP[:3] + ["vco_ring_stopped.spice", "vco_buf.spice"])
+    for name in ("freq_mhz", "iring_ua", "ibias_ua", "ceff_ff"):
+        assert unprinted(printed, name), f"{name} = {printed.get(name)}"
