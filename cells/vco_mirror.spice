@@ -14,6 +14,13 @@ xbsink vbpc vbref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 * long diode, which keeps the cascode in saturation at ss only; at tt and ff it is in triode
 xbdiode vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* band offset, three unit copies of vbref at the mirror input
+* With the drawn ring the crossings need codes 3 to 10 of the plain DAC, so a fixed three units
+* move every band down by three codes and the search ends at codes 0 to 7 at every crossing.
+xoff1 vbp vbref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoff2 vbp vbref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoff3 vbp vbref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * quarter copy into the vbn diode
 xmq xq vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xcq vbn vbpc xq vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
