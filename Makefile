@@ -52,3 +52,11 @@ $(CROSSINGS_DIR)/%.log: build
 	mkdir -p $(@D)
 	-signoff sim benches/crossings.toml $(CROSSINGS_BENCHES) --corner $* --samples 0 -j 1 \
 		--out $(CROSSINGS_DIR)/$* $(if $(filter schematic,$(CROSSINGS_NETLIST)),--schematic) > $@ 2>&1
+
+# layout pictures for the documents, written from the built GDS with the klayout module
+PYTHON_EXE ?= python3
+
+.PHONY: pictures
+
+pictures: layout
+	$(PYTHON_EXE) doc/layout_pictures.py

@@ -75,19 +75,28 @@ and the ring starts from a defined stopped state set by en.
 
 Two commands do all the set-up and work from a clean clone:
 
-- `make` builds the logic views and runs the typical whole-circuit search and sweep, then prints
-  their results table.
+- `make` builds the logic views and the drawn blocks' GDS, and runs the typical whole-circuit
+  search and sweep, then prints their results table.
 - `make test` runs what CI runs: it builds everything from source, runs `signoff run` on each
   configuration in `signoff/`, prints `signoff/pending`, and runs the tests of the bench
   measurements and the logic testbench.
 
 `.ci/run` installs the packages that these need and calls `make test`.
 
+Longer runs stay outside CI, and their results are committed:
+
+- `make crossings` runs the block benches and the whole-circuit search, sweep and wake at seven
+  crossings of process, supply, temperature and passives beyond the sign-off corners, and writes
+  `doc/crossings_extracted.rst` (`CROSSINGS_NETLIST=schematic` runs the schematics instead).
+  `doc/crossings.rst` discusses the results.
+- `make pictures` writes the layout pictures in `doc/figures/`.
+
 ### Tools
 
 The project needs these tools on the path: ngspice 45 with XSPICE and d_cosim for Icarus
-(`ivlng`), Icarus Verilog 13, Yosys with `read_slang`, Python 3 with pytest, the SKY130 kit under
-`$PDK_ROOT`, and `signoff`. The project's sign-off is `signoff run`. Its last line is the verdict,
+(`ivlng`), Icarus Verilog 13, Yosys with `read_slang`, Magic (for the layout scripts), Python 3
+with pytest, the SKY130 kit under `$PDK_ROOT`, and `signoff`, which runs Magic, Netgen and KLayout
+for DRC, LVS and extraction. `make pictures` needs the klayout module in `$PYTHON_EXE`. The project's sign-off is `signoff run`. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
 `signoff/pending`.
 
@@ -96,8 +105,9 @@ and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item 
 | path | contents |
 |---|---|
 | `cells/` | the five analog blocks and `vco_core`, hand-written SPICE |
+| `layout/` | Magic Tcl scripts of the drawn blocks (vco_vi, vco_dac, vco_ring), from the kit's device generators |
 | `rtl/` | band-search logic, its d_cosim wrapper, the Yosys script and the cell-netlist writer |
-| `benches/` | whole-circuit ngspice decks, the shared stimulus, the measurement script and block benches in `benches/blocks/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement script, the logic testbench, and planted faults |
-| `doc/` | the design review table and the design notes |
+| `benches/` | whole-circuit ngspice decks, the shared stimulus, the measurement scripts, the crossing corners, and block benches in `benches/blocks/` |
+| `signoff/` | the sign-off configurations (the whole circuit and each drawn block), the locked limits and the pending list |
+| `tests/` | tests of the measurement scripts and block benches, the logic testbench, and planted faults |
+| `doc/` | the design review table, the design notes, the crossings tables and the layout pictures |
