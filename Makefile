@@ -39,7 +39,8 @@ signoff: build
 # CROSSINGS_NETLIST=schematic runs the schematics where a block is drawn.
 CROSSINGS := ss_1v98_m20c ff_1v62_85c ss_rclow_1v62_m20c ff_rchigh_1v98_85c ss_1v62_85c sf_1v80_27c fs_1v80_27c
 CROSSINGS_NETLIST ?= extracted
-CROSSINGS_BENCHES := ring vi_dac search sweep wake
+CROSSINGS_BLOCKS := ring vi_dac
+CROSSINGS_BENCHES := search sweep wake
 CROSSINGS_DIR := build/crossings/$(CROSSINGS_NETLIST)
 
 .PHONY: crossings
@@ -47,11 +48,14 @@ CROSSINGS_DIR := build/crossings/$(CROSSINGS_NETLIST)
 crossings: $(CROSSINGS:%=$(CROSSINGS_DIR)/%.log)
 	$(PYTHON) benches/crossings_table.py $(CROSSINGS_NETLIST) $^ > doc/crossings_$(CROSSINGS_NETLIST).rst
 
-# A corner whose benches fail still gives its log, so the table records the failure.
+# A corner whose benches fail still gives its log, so the table records the failure. The block
+# benches probe devices by their schematic names, so they always run on the schematics.
 $(CROSSINGS_DIR)/%.log: build
 	mkdir -p $(@D)
+	-signoff sim benches/crossings.toml $(CROSSINGS_BLOCKS) --corner $* --samples 0 -j 1 \
+		--out $(CROSSINGS_DIR)/$*/blocks --schematic > $@ 2>&1
 	-signoff sim benches/crossings.toml $(CROSSINGS_BENCHES) --corner $* --samples 0 -j 1 \
-		--out $(CROSSINGS_DIR)/$* $(if $(filter schematic,$(CROSSINGS_NETLIST)),--schematic) > $@ 2>&1
+		--out $(CROSSINGS_DIR)/$* $(if $(filter schematic,$(CROSSINGS_NETLIST)),--schematic) >> $@ 2>&1
 
 # layout pictures for the documents, written from the built GDS with the klayout module
 PYTHON_EXE ?= python3
