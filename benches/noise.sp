@@ -1,11 +1,10 @@
 VCO phase noise estimate from the control-path noise and the tuning gain
+* Run by benches/noise.py, which puts the models, the cells and the shared stimulus in front.
 
-.include cells/vco_core.spice
-.include benches/stimulus.spice
-
-* supply and pins, band 3 held
-* Code 3 is the code that the search selects at all three corners.
-* The transients start from power-down, so the ring starts from its defined state.
+* supply and pins, with the band code that the search selected held
+* benches/noise.py runs the search first and sets band_code. The transients start from
+* power-down, so the ring starts from its defined state.
+.param band_code = 3
 .param vcontrol = 1.0
 .param pd_hold = 0
 vdd vdd 0 {vdd}
@@ -16,9 +15,12 @@ vovr ovr_src 0 0
 vin0 in0_src 0 0
 vin1 in1_src 0 0
 vin2 in2_src 0 0
-vband0 band0 0 {vdd}
-vband1 band1 0 {vdd}
-rband2 band2 0 1k
+rband0 band0_src band0 100
+rband1 band1_src band1 100
+rband2 band2_src band2 100
+vband0 band0_src 0 {vdd * (band_code - 2 * floor(band_code / 2))}
+vband1 band1_src 0 {vdd * (floor(band_code / 2) - 2 * floor(band_code / 4))}
+vband2 band2_src 0 {vdd * floor(band_code / 4)}
 
 * probes that sum the two branches with their weights, set in the control section
 .param weight_vbp = 0

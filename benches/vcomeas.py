@@ -358,30 +358,25 @@ FIGURES = {
     "research": research_figures,
     "sweep": sweep_figures,
     "wake": wake_figures,
-    "noise": noise_figures,
 }
-
-# what each bench's figures are read from: a reader and the file in the run folder
-INPUTS = {"noise": (read_printed, "run.log")}
 
 
 def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in FIGURES:
         print("usage: vcomeas.py BENCH [TABLE]  (BENCH is one of "
-              + ", ".join(sorted(FIGURES)) + "; TABLE defaults to $SIGNOFF_DIR/BENCH.dat, or run.log for noise)",
+              + ", ".join(sorted(FIGURES)) + "; TABLE defaults to $SIGNOFF_DIR/BENCH.dat)",
               file=sys.stderr)
         return 2
     bench = argv[1]
-    reader, name = INPUTS.get(bench, (read_table, f"{bench}.dat"))
     if len(argv) == 3:
         path = argv[2]
     elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], name)
+        path = os.path.join(os.environ["SIGNOFF_DIR"], f"{bench}.dat")
     else:
         print("vcomeas: no table named and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        figures, lines = FIGURES[bench](reader(path))
+        figures, lines = FIGURES[bench](read_table(path))
     except MeasureError as error:
         print(f"vcomeas: {error}", file=sys.stderr)
         return 1
