@@ -3,7 +3,7 @@
 .subckt vco_mirror vdd vss vbref vbp vbpc vbn en enb
 
 * input mirror, gate on vbp below the cascode
-* W=40 as the ring starver, 160 mV above V_DSAT at ss and 135 uA
+* W=40 as the ring starver, so the copy is 1:1
 xm x vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 * cascode, same as the ring cascode
 xc vbp vbpc x vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -14,12 +14,11 @@ xbsink vbpc vbref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 * long diode, which keeps the cascode in saturation at ss only; at tt and ff it is in triode
 xbdiode vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* band offset, three unit copies of vbref at the mirror input
-* With the drawn ring the crossings need codes 3 to 10 of the plain DAC, so a fixed three units
-* move every band down by three codes and the search ends at codes 0 to 7 at every crossing.
-xoff1 vbp vbref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xoff2 vbp vbref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xoff3 vbp vbref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* band offset, one unit copy of vbref at the mirror input
+* With the drawn ring the crossings need about one code more than the DAC gives at its slow
+* end, so a fixed unit moves every band down by one code and the search ends inside codes 0
+* to 7 at every crossing.
+xoff vbp vbref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * half copy into the vbn diode
 * Half the ring NMOS starver width at the same length. The vbn diode's own flicker noise sets most

@@ -15,14 +15,14 @@ xin7 iout vctrl src vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd
 xin8 iout vctrl src vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * degeneration and power-down switch
-xrs src rbot vss sky130_fd_pr__res_high_po w=0.69 l=9.9  $ 5.19 kohm, sets G near 147 uA/V
+xrs src rbot vss sky130_fd_pr__res_high_po w=0.69 l=7.4  $ about 4.0 kohm, shorter than the reference units so that K holds up with the drawn ring
 xsw1 rbot en vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ about 75 ohm in series with R_s
 xsw2 rbot en vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * standing sink
 xsink src vbref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ DAC unit copy, keeps gm up at low control
 
-* reference, 18 resistor units matching R_s
+* reference, 18 resistor units of the R_s width
 xrsw rtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 20 mV drop at 11 uA
 xrr1 rtop r1 vss sky130_fd_pr__res_high_po w=0.69 l=9.9  $ 93 kohm in all, about 11 uA at tt
 xrr2 r1 r2 vss sky130_fd_pr__res_high_po w=0.69 l=9.9

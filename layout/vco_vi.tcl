@@ -5,7 +5,7 @@ set input_w 4
 set input_l 0.5
 set input_nf 8
 set rs_w 0.69
-set rs_length 9.9
+set rs_length 7.4
 set unit_w 0.69
 set unit_length 9.9
 set switch_w 5
