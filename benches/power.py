@@ -128,7 +128,7 @@ def logic_current(freq):
     if not folder:
         raise BenchError("SIGNOFF_DIR is not set")
     period_ns = 1e9 / freq
-    clock_ns, start_ns, stop_ns = 1250, 1300, 1450
+    clock_ns, start_ns, stop_ns = 1260, 1300, 1400
     deck = LOGIC_DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                              root=ROOT, clock_ns=clock_ns, start_ns=start_ns, stop_ns=stop_ns,
                              half_vdd=float(os.environ["SIGNOFF_VDD"]) / 2,
