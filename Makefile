@@ -55,7 +55,7 @@ $(CROSSINGS_DIR)/%.log: build
 	-signoff sim benches/crossings.toml $(CROSSINGS_BLOCKS) --corner $* --samples 0 -j 1 \
 		--out $(CROSSINGS_DIR)/$*/blocks --schematic > $@ 2>&1
 	-signoff sim benches/crossings.toml $(CROSSINGS_BENCHES) --corner $* --samples 0 -j 1 \
-		--out $(CROSSINGS_DIR)/$*/whole $(if $(filter schematic,$(CROSSINGS_NETLIST)),--schematic) >> $@ 2>		--out $(CROSSINGS_DIR)/$* $(if $(filter schematic,$(CROSSINGS_NETLIST)),--schematic) >> $@ 2>&11
+		--out $(CROSSINGS_DIR)/$*/whole $(if $(filter schematic,$(CROSSINGS_NETLIST)),--schematic) >> $@ 2>&1
 
 # layout pictures for the documents, written from the built GDS with the klayout module
 PYTHON_EXE ?= python3
