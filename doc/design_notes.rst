@@ -153,3 +153,166 @@ The noise bench first held code 4 and read -84.6 dBc/Hz at tt_1v80_27c and -84.0
 against the stretch limit of -85. Code 4 is not the band that the search selects, and its gain is
 not the gain of the selected band. The bench now holds code 3, which the search selects at all
 three corners, and reads -85.8, -88.5 and -85.6 dBc/Hz at tt, ss and ff.
+
+Noise of the control path
+-------------------------
+
+ngspice's per-device noise summary of the noise bench at tt_1v80_27c (plain ngspice on the run
+folder's deck, vbp referred to vctrl, code 3) put 86% of the 156 nV/sqrt(Hz) at 1 MHz on the
+reference path, almost all of it flicker noise: the vbref diode 31%, the three DAC units of
+code 3 35%, the cascode-bias sink of the mirror 11% and the V-to-I bias sink 9%. The diode, the
+sink and the seven DAC units went from W=2 L=0.5 to W=4 L=1, which keeps V_GS and the DAC step
+and quadruples the gate area. The vbp figure fell to 102 nV/sqrt(Hz) and the estimate at tt from
+-85.8 to -89.6 dBc/Hz, while the wake at ss_1v62_m20c went from 40.1 to 45.9 ns to within 1%
+(whole circuit, schematic).
+
+The estimate then counted the vbn branch too, as the falling edges depend on it. Each branch is
+referred to vctrl by its own small-signal gain at 1 MHz (-0.179 for vbp and 0.116 for vbn at tt)
+and weighted by half, and the bench sums the two node voltages with those weights through two
+probes outside the macro, so the shared reference noise adds with its correlation. The vbn
+branch alone reads 336 nV/sqrt(Hz), with 47% from the vbn diode (W=4 L=0.5) and 9% from the
+quarter copy, and the weighted sum 192 nV/sqrt(Hz), which puts the estimate at -84.1 dBc/Hz at
+tt on the schematic, just outside the stretch limit. A W=8 L=1 vbn diode cut the vbn branch to
+232 nV/sqrt(Hz) and the estimate to -87.8 dBc/Hz, but the ring's L=0.5 NMOS starvers then no
+longer copied it 4:1, the gain fell from 461 to 389 MHz/V and the search moved from code 3 to
+code 6, so that change was not kept. The vbn diode has to keep the starvers' length, so its area
+can only grow with a larger copy ratio, which costs supply current.
+
+The mirror now takes a half copy into a W=8 L=0.5 vbn diode, which halves the diode's share in
+the starvers for about 35 uA more supply current at 135 uA. The noise bench first held code 3,
+which the search no longer selected once the core was drawn, so it now runs a search first and
+holds the code found. With the core extracted the estimate reads -87.5, -88.6 and -87.6 dBc/Hz
+at tt, ss and ff (codes 3, 5 and 2), with 95, 117 and 81 nV/sqrt(Hz) through vbp and 229, 262
+and 200 nV/sqrt(Hz) through vbn. The lower tuning gain of the extracted core (419, 313 and
+475 MHz/V at 1.0 V) helps the estimate as much as the noise changes do. The aim of -90 dBc/Hz is
+missed by 2.5 dB at tt; the vbn branch still dominates.
+
+Power with the logic
+--------------------
+
+The logic draws no current in the co-simulation, so the power bench first ran the whole macro
+with the logic as kit cells for 1.45 us. It had reached only 0.95 us after 25 minutes, because the
+ring at 400 MHz forces short time steps through the whole search. The logic now has a run of its
+own: the 177 cells on vdd, the reference at 50 MHz, and the VCO clock at the trimmed frequency
+through a kit buffer on vdd, started just after done. After done the divider is stopped and the
+band held whatever the search counted, so the state is the one that the power row asks for. With
+the maximum time step at 2 ns and the mean taken from 1.30 to 1.45 us, the logic run took about 3
+minutes at tt and gave 42.8 uA after done. The 400 MHz clock still reaches the divider and
+synchroniser flip-flops, which their resets hold but whose clock pins switch. The clock now
+starts at 1.26 us and the mean is taken from 1.30 to 1.40 us, which shortens the run.
+The first version of the run printed no done
+time, because ``vdd/2`` in a control-section measure has no value there; the half supply is now
+written into the deck as a number.
+
+The reference domain ran on at 50 MHz after done. Its clock now passes a gate whose enable is
+taken on the falling edge, so the enable changes only while the clock is low and no runt pulse
+reaches the domain. pd or rst_n sets the enable again, so a new search starts with the clock on.
+Yosys maps the enable flip-flop as a dfstp clocked by the inverted reference, and the gate as a
+nand2 and an inverter, which adds xor2_1 to the mapped cell types (177 cells in all).
+
+Cascode headroom
+----------------
+
+The cascode bias of the mirror stays a long lvt diode on a vbref copy, and the headroom rows stay
+open. The attempts so far, all with the ring block bench at 135 uA:
+
+1. A wider ring cascode, W=20 (earlier build): the shortfall moved from the cascode to the
+   starver at ss_1v62_m20c.
+2. A W=30 cascode with a W=60 starver (earlier build): the same, and the ring stored more charge
+   and drew more current at every corner.
+3. vbpc from a diode-connected pfet_01v8_lvt at the cascode's length (L=0.35, W=0.42 to 0.8) fed
+   by an eighth copy of the mirror current, which tracks the lvt threshold and the current. At
+   W=0.42 the mirror kept 59 and -14 mV (mirror device and cascode) at tt and -29 and -282 mV at
+   ff_1v98_85c, and the ring starver and cascode at ss kept -7 and -157 mV. Wider bias diodes
+   traded one device against the other, and at ff the sum of the two mirror margins stayed below
+   -240 mV at every width: the hot lvt mirror device's V_SG is smaller than the two V_DSAT of the
+   mirror device and the W=10 L=0.35 cascode at 135 uA. A W=30 mirror cascode with the W=0.42
+   bias gave 195 and -20 mV at tt.
+4. The same bias with its nfet pair at W=8 L=2 (at W=2 L=0.5 their flicker noise reached vbp and
+   raised its noise from 102 to 241 nV/sqrt(Hz)) and a W=0.7 lvt diode. The worst margin of the
+   mirror device, the mirror cascode and the ring's starver and cascode rose from -482 to
+   -147 mV (at ff_1v98_85c), but the mirror device and the ring starver now fell short at every
+   corner (-52 and -59 mV at tt). A sweep of the cascode with an ideal vbpc found no bias that
+   gives the ring's stage both 50 mV on its starver and on its cascode at any of the three
+   corners, and the best lvt mirror cascode (W=160) left 25 mV on each mirror device at ff. With
+   this variant and the half copy into vbn the power at tt read 0.855 mW, against 0.689 mW in the
+   previous build, and it adds a small loop from vbp through vbpc back to vbp that no row covers,
+   so only the half copy was kept. Meeting the budget needs the drawn ring resized.
+
+Band plan and tuning gain with the drawn ring
+---------------------------------------------
+
+The drawn ring adds about 10 fF of wire to each node, and at 1.0 V control and code 3 its
+frequency fell from 465 to 342 MHz at tt, from 494 to 328 MHz at ss_1v62_m20c and from 431 to
+342 MHz at ff_1v98_85c (ring_cap bench, schematic against extracted). The whole-circuit search
+with all three blocks drawn then ended at code 7 at ss_1v62_m20c, code 6 at tt and code 5 at
+ff_1v98_85c. On the schematic the crossings had already spread the selected code from 0
+(ss with resistors low) to 6 (ff with resistors high), because the V-to-I and DAC currents both
+scale with the resistor corner while the ring's need does not.
+
+A fixed band offset of three unit copies of vbref at the mirror input moved every band down by
+three codes, and the extracted search then ended at codes 0 (sf_1v80_27c, 402.2 MHz) to 7
+(ss_1v62_85c, 406.8 MHz), with codes 2, 5 and 2 at tt, ss and ff. The sweep at ss_1v62_m20c
+then missed cover_low, 362.3 MHz at 0.8 V against 360 MHz, because the slower ring also lowered
+the tuning gain: the local gain of the ss band spanned only 212 to 266 MHz/V (sweep bench). The unit was not enlarged, because a
+larger step lets the selected band sit low enough at 1.0 V to miss 440 MHz at 1.2 V.
+
+R_s went from 9.9 to 7.4 um, while the 18 reference units stay at 9.9 um, so the gain rises by
+about a quarter (272 to 356 MHz/V at ss_1v62_m20c with code 5) and the DAC step does not change. The extra V-to-I current at 1.0 V is worth
+about two codes, so the band offset went back to one unit. With that, the sweep at ss_1v62_m20c
+reads 339.4 and 464.7 MHz at 0.8 and 1.2 V with code 5, against 357.9 MHz at 0.8 V with an offset
+of two units, where the search ended at 422 MHz (search and sweep benches, extracted core, three
+corners). The vi_gain window of the V-to-I configuration moved with it to 155 to 210 uA/V
+around the extracted 165, 181 and 200 uA/V.
+
+Drawn blocks
+------------
+
+**vco_dac.** A Tcl procedure named ``port`` hid Magic's own command of that name and stopped the
+script, so it is now called ``pin``. The unused gate pad of each switch was 0.067 um^2, under the
+0.083 um^2 minimum area of metal 1, so both pads of every switch now carry metal. LVS first refused
+the schematic because it still held its wire-load capacitors, which are now gone. The bit weights
+were first judged against the reference diode, whose ratio moved from 0.985 to 1.019 over the
+corners because the units' drains follow vbp while the diode sits at its own V_GS. They are now
+judged against a schematic unit copy on the same vbref and vbp, which reads exactly 1 on the
+schematic. Extracted with resistance, the weights read about 0.6% low at first. Two-cut source
+vias and wider vss straps recovered 0.1%, and the rest is an equal 28 ohm or so in every unit's
+source.
+
+**vco_vi.** The gate strap of the sink and diode pair stopped 0.05 um short of the diode's drain
+riser on metal 1, and a contact of the guard ring left a 0.075 um notch against the vss bar. Both
+were closed by extending the metal. A shorter R_s in the layout, the intended layout fault, is
+not missed by LVS as expected: signoff's LVS compares resistor lengths and reports the slip, and
+the G row fails with it too. The DAC's fault (one unit with diffusion contacts over a fifth of its
+width) passes both DRC and LVS and is caught by its weight row.
+
+**vco_ring.** Guard rings of neighbouring devices first shared edges, which Magic reports as
+overlapping subcells and contact spacing errors, so the rings are now 0.5 um apart and joined in
+local interconnect. Via pads that stood out of narrower wires left notches, and are now oriented
+along the wire. In the first track order consecutive ring nodes ran side by side with 2.2 fF of
+coupling between them. The stages now sit in the order 1 4 2 5 3, every hop is 19.9 um of metal 4,
+and neighbouring tracks carry nodes two stages apart.
+
+**Neighbours in the block testbenches.** Each block configuration first listed its neighbours as
+cells with no layout, and signoff then held every row of the bench on the schematic. The
+testbenches now include the neighbours' schematics themselves, and signoff notes them as devices
+in no layout while it judges the drawn block.
+
+Aims after extraction
+---------------------
+
+Every whole-circuit row holds at the three corners with the core extracted (CI run of
+``signoff/vco.toml``), but four aims do not:
+
+- Power at tt is 0.941 mW against the 0.6 mW aim (limit 1.2 mW). The analog macro draws 480 uA,
+  against 384 uA before the core was drawn, because the extracted ring needs more bias current
+  for 400 MHz and the stage draws about 1.6 times its bias; the half copy into vbn adds about
+  35 uA. The logic as kit cells adds 42.9 uA after done.
+- The gain ratio is 1.31 at ss_1v62_m20c against the 1.3 aim (limit 1.6). It was 1.25 there
+  with R_s at 9.9 um; the shorter R_s leaves more of the gain to 1/g_m, which varies with the
+  control.
+- The power-down current is 0.53 uA at ff_1v98_85c against the 0.5 uA aim (limit 2 uA). It was
+  0.48 uA in the first build and 0.49 uA with the core drawn, before the half copy (a wider lvt
+  copy, held off in power-down) and the shorter R_s; the share of each was not run apart.
+- The phase-noise estimate is -87.5 dBc/Hz at its worst corner against the -90 aim (stretch limit
+  -85), with the vbn branch the larger part (see Noise of the control path).

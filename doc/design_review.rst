@@ -5,7 +5,9 @@ The plan of the macro was examined before any circuit was drawn, by working conc
 through it at the worst corner. Each finding below gives the failing case, its severity, what
 was changed, and the run that now covers it with the figure that run gave. Figures marked
 *schematic* come from the whole-circuit benches of ``signoff/vco.toml`` on schematic netlists
-with estimated wire loads. Nothing in this table comes from an extracted layout yet.
+with estimated wire loads, in the first build, before any block was drawn. The findings of the
+review of the first build quote the current design, with vco_vi, vco_dac and vco_ring extracted;
+the README's results table has every row of it.
 
 Findings on the plan
 --------------------
@@ -129,6 +131,76 @@ Findings of the second review
        the selected code at several controls from 0 V to vdd, interpolated outside the fitted
        range, frequency never below zero.
      - none yet
+
+Findings of the review of the first build
+-----------------------------------------
+
+The first build was read and run again at seven crossings outside CI, and the noise bench was
+rerun with ngspice's per-device noise summary. Figures marked *extracted* come from the
+whole-circuit benches with vco_vi, vco_dac and vco_ring extracted (capacitance only) and vco_mirror
+and vco_buf on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and figure
+   * - R11
+     - At tt_1v80_27c the control input saw 156 nV/sqrt(Hz) at 1 MHz through vbp, 86% of it
+       flicker noise of the 1 um^2 reference devices (vbref diode 31%, DAC units 35%, bias
+       sinks 20%), and the vbn branch was not counted.
+     - medium
+     - The reference diode, the sinks and the DAC units are W=4 L=1 (4 um^2). The noise bench
+       refers vbp and vbn to vctrl by their own gains and weights each by half, with the band
+       code of a search held. The vbn diode now takes a half copy (W=8 L=0.5).
+     - noise at tt, schematic, vbp alone: 156 nV/sqrt(Hz) before, 102 after the area change.
+       With both branches, the selected code held and the core extracted: 143, 168 and 124 nV/sqrt(Hz) and -87.5, -88.6 and -87.6 dBc/Hz at tt, ss and ff. wake at ss_1v62_m20c, extracted core: within 1% after 45.1 ns.
+   * - R12
+     - The reference domain clocked at 50 MHz after done, and the power row left the logic out.
+     - medium
+     - A glitch-free gate stops the reference domain's clock after done and pd or rst_n reopens
+       it. The power bench adds a run of the logic as kit cells after done.
+     - logic testbench: the reference domain makes no clock edge in 10 cycles after done
+       (checked after every search). power at tt, extracted core: 0.941 mW, of which the logic as kit cells after done 0.077 mW (42.9 uA).
+   * - R13
+     - The synthesis script named the kit's Liberty by an absolute path.
+     - low
+     - The script is Tcl (``yosys -c``) and takes the Liberty from $PDK_ROOT, and the cell
+       netlist writer takes the kit's SPICE from it. A missing kit stops the build.
+     - ``make logic-cells`` with PDK_ROOT at another folder that links the kit's Liberty and
+       cell SPICE: the same 177-cell netlist as with the kit's own folder. With PDK_ROOT at a
+       folder named nokit the build stops with "no Liberty".
+   * - R14
+     - The README did not say why no stability or start-up row applies.
+     - low
+     - The README says that the macro has no feedback amplifier and no self-biased block.
+     - README, Stability and start-up.
+   * - R15
+     - A phase-noise function of vcomeas.py was used only by its test.
+     - low
+     - The noise bench computes its estimate with it, from the figures that the noise deck
+       prints.
+     - tests/test_vcomeas.py: known answer, twice the density and the gain at 6 dB, missing and
+       garbled figures fail; noise bench at every corner.
+   * - R19
+     - The block rows could not be measured alone or could not fail: the DAC has no supply of
+       its own, seven equal units are always monotonic, and corner windows wide enough for the
+       DAC step or the ring's frequency let a drawn slip pass.
+     - medium
+     - Each block bench carries its neighbours as schematics. vco_vi is held to G at 1.0 V
+       (155 to 210 uA/V), vco_dac to each bit's current over its weight times a schematic unit
+       copy on the same vbref and vbp (0.990 to 1.003), vco_ring to I / (f x vdd) of the ring
+       alone (200 to 425 fF).
+     - Block configurations, extracted with resistance for vco_vi and vco_dac: G 165, 181 and 200 uA/V at ss, tt and ff; bit
+       weights 0.9938 to 0.9956; ring C_eff 223, 288 and 387 fF. The ring's figure is not stable over the corners,
+       because it rises with the swing of the inner nodes of each stage, so its window is wide
+       and a slip must add about 40 fF at ff to fail it. Faults: rs_short_layout (R_s at 4.4 um)
+       leaves the G window at every corner and is flagged by LVS too, unit_contacts (one b2 unit
+       with contacts over a fifth of its width) passes DRC and LVS and fails b2_weight.
 
 Run times
 ---------

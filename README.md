@@ -4,7 +4,7 @@ This is a ring-oscillator VCO hard macro for the clock PLL of a duty-cycled imag
 the SKY130 kit. It runs at 400 MHz from a 1.62 to 1.98 V supply over -20 to 85 C. Its tuning gain
 stays nearly constant across the 0.8 to 1.2 V control range, because the ring runs on the current
 of a source-degenerated V-to-I converter, and the ring frequency follows that current almost in
-proportion. A 3-bit band DAC adds a fixed current per code, and band-search logic picks the code
+proportion. A 3-bit band DAC adds a fixed current per code to one standing unit, and band-search logic picks the code
 once after enable with the control held at 1.0 V. The macro wakes from power-down well inside
 150 ns, so the sensor can sleep between frames.
 
@@ -20,35 +20,57 @@ once after enable with the control held at 1.0 V. The macro wakes from power-dow
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/vco.toml` that `.ci/run` makes. It
-simulates the whole circuit on the schematic with estimated wire loads, with the logic
-co-simulated in Icarus (as kit transistor cells in the power-down bench). No block is drawn yet, so nothing here is extracted, and the
-real-number model is not built yet. The verdict of that run is SIGNOFF OPEN, with the open items
-in `signoff/pending`.
+Every figure below comes from the `signoff run` of each configuration that `.ci/run` made in a
+clean clone. The whole-circuit rows (`signoff/vco.toml`) run with vco_vi, vco_dac and vco_ring
+extracted from their layouts (capacitance only) and vco_mirror and vco_buf on the schematic with
+estimated wire loads, so every figure in the first table is *extracted core*. signoff labels these
+rows "met on the schematic", because two blocks have no layout. The logic is co-simulated in
+Icarus, and runs as kit transistor cells in the power-down bench and in the logic part of the
+power bench. The real-number model, the logic's bench around it and the flow are not built yet,
+so the verdict of `signoff/vco.toml` is SIGNOFF OPEN, with the open items in `signoff/pending`.
 
 | figure | limit | aim | tt_1v80_27c | ss_1v62_m20c | ff_1v98_85c |
 |---|---|---|---|---|---|
-| frequency at 1.0 V after the search, MHz (`search.freq_mhz`) | 360 to 440 at tt, 340 to 460 at all | 400 | 398.5 | 408.4 | 384.8 |
-| band code found (`search.code`) | | | 3 | 3 | 3 |
+| frequency at 1.0 V after the search, MHz (`search.freq_mhz`) | 360 to 440 at tt, 340 to 460 at all | 400 | 409.8 | 406.9 | 391.0 |
+| band code found (`search.code`) | | | 3 | 5 | 2 |
 | reference cycles to done (`search.cycles`) | at most 64 | 61 | 60 | 60 | 60 |
-| largest over smallest local gain, 0.8 to 1.2 V (`sweep.gain_ratio`) | at most 1.6 | 1.3 | 1.19 | 1.27 | 1.02 |
-| frequency at 0.8 V, MHz (`sweep.f_low_mhz`) | at most 360 | below 360 with margin | 301.5 | 326.9 | 292.5 |
-| frequency at 1.2 V, MHz (`sweep.f_high_mhz`) | at least 440 | above 440 with margin | 487.3 | 479.1 | 477.0 |
-| frequency error 150 ns after enable, % (`wake.error_pct`) | at most 1 | 1 at 150 ns | 0.024 | 0.013 | 0.006 |
-| time to within 1% after enable, ns (`wake.settle_ns`) | | | 31.6 | 40.1 | 23.4 |
-| power at 400 MHz, mW (`power.total_mw`) | at most 1.2 at tt | 0.6 | 0.689 | not run | not run |
-| power-down current, uA (`pdcurrent.idd_ua`) | at most 2 | 1 | 0.021 | 0.015 | 0.483 |
-| phase noise at 1 MHz, estimate from `.noise`, dBc/Hz (`noise.pn_1mhz_dbc`, stretch) | at most -85 | | -85.8 | -88.5 | -85.6 |
-| duty cycle, % (`search.duty_pct`, stretch) | 45 to 55 | | 47.9 | 50.2 | 46.9 |
+| largest over smallest local gain, 0.8 to 1.2 V (`sweep.gain_ratio`) | at most 1.6 | 1.3 | 1.26 | 1.31 | 1.10 |
+| frequency at 0.8 V, MHz (`sweep.f_low_mhz`) | at most 360 | 345 | 320.3 | 339.4 | 294.1 |
+| frequency at 1.2 V, MHz (`sweep.f_high_mhz`) | at least 440 | 455 | 488.1 | 464.7 | 482.7 |
+| frequency error 150 ns after enable, % (`wake.error_pct`) | at most 1 | | 0.003 | 0.048 | 0.058 |
+| time to within 1% after enable, ns (`wake.settle_ns`) | | 50 | 38.5 | 45.1 | 28.7 |
+| power at 400 MHz, mW (`power.total_mw`) | at most 1.2 at tt | 0.6 | 0.941 | not run | not run |
+| power-down current, uA (`pdcurrent.idd_ua`) | at most 2 | 0.5 | 0.023 | 0.017 | 0.530 |
+| phase noise at 1 MHz, estimate from `.noise`, dBc/Hz (`noise.pn_1mhz_dbc`, stretch) | at most -85 | -90 | -87.5 | -88.6 | -87.6 |
+| duty cycle, % (`search.duty_pct`, stretch) | 45 to 55 | | 48.3 | 50.6 | 47.2 |
+| frequency after a second search at 1.62 V, MHz (`research.freq_mhz2`) | 360 to 440 | | 405.9 | | |
 | unknown outputs after reset, Icarus (`logic.reset_unknowns`) | 0 | | 0, run once with no corners | | |
 
-With ten fixed-seed mismatch samples at tt_1v80_27c, the frequency at 0.8 V is at most 321.9 MHz
-and the frequency at 1.2 V at least 470.4 MHz. The power aim of 0.6 mW is missed by 15%, because
-the mirror, ring and buffer draw 257 uA beyond a 110 uA bias in the ring bench at tt, against the
-200 uA planned (see `doc/design_notes.rst`). The power is still
-within its limit of 1.2 mW.
+With ten fixed-seed mismatch samples at tt_1v80_27c, the frequency at 0.8 V is at most 321.6 MHz
+and the frequency at 1.2 V at least 469.6 MHz, so every sample keeps more than 15 MHz of margin at
+both ends. At ss_1v62_m20c the margins are 20.6 and 24.7 MHz. The power of 0.941 mW holds
+0.864 mW of the analog macro at 480 uA and 0.077 mW of the logic as kit cells after done
+(42.9 uA); it is within its limit of 1.2 mW and misses the 0.6 mW aim, mostly because the drawn
+ring needs more current for 400 MHz. The aims for the gain ratio (1.31 at ss_1v62_m20c), the
+power-down current (0.53 uA at ff_1v98_85c) and the phase-noise estimate are missed narrowly,
+and `doc/design_notes.rst` says why.
 
+Each drawn block has its own configuration of kind analog, which requires zero DRC errors (the
+kit's KLayout deck and Magic's full rules), an LVS match and its row, on the block extracted with
+resistance inside a testbench that carries its neighbours as schematics. All three end SIGNOFF
+PASS.
+
+| block | row | limit | tt_1v80_27c | ss_1v62_m20c | ff_1v98_85c | area, um^2 |
+|---|---|---|---|---|---|---|
+| vco_vi | G at 1.0 V, uA/V (`vi_gain.g_uav`) | 155 to 210 | 181.3 | 165.4 | 200.1 | 712 (26.5 x 26.9 um) |
+| vco_dac | bit current over weight times a unit copy, b0 / b1 / b2 (`dac_ratio.b*_ratio`) | 0.990 to 1.003 | 0.995 / 0.995 / 0.994 | 0.996 / 0.995 / 0.995 | 0.995 / 0.995 / 0.994 | 311 (16.3 x 19.1 um) |
+| vco_ring | C_eff = I / (f x vdd), fF (`ring_cap.ceff_ff`) | 200 to 425 | 287.5 | 222.9 | 387.3 | 1466 (43.1 x 34.1 um) |
+
+The band search ends inside the DAC's range at every crossing of the specification's ranges that
+`make crossings` runs, with the core extracted; `doc/crossings.rst` has the codes and figures.
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`.
+
+![vco_ring layout](doc/figures/layout_vco_ring.png)
 
 ## Stability and start-up
 
