@@ -163,8 +163,10 @@ reference path, almost all of it flicker noise: the vbref diode 31%, the three D
 code 3 35%, the cascode-bias sink of the mirror 11% and the V-to-I bias sink 9%. The diode, the
 sink and the seven DAC units went from W=2 L=0.5 to W=4 L=1, which keeps V_GS and the DAC step
 and quadruples the gate area. The vbp figure fell to 102 nV/sqrt(Hz) and the estimate at tt from
--85.8 to -89.6 dBc/Hz, while the wake at ss_1v62_m20c went from 40.1 to 45.9 ns to within 1%
-(whole circuit, schematic).
+-85.8 to -89.6 dBc/Hz. The split after the change (plain ngspice again) is the vbref diode 29%,
+the three DAC units 32%, the cascode-bias sink 10%, the bias sink 9% and the mirror input device
+11%, so the reference path still sets most of it. The wake at ss_1v62_m20c went from 40.1 to
+45.9 ns to within 1% (whole circuit, schematic).
 
 The estimate then counted the vbn branch too, as the falling edges depend on it. Each branch is
 referred to vctrl by its own small-signal gain at 1 MHz (-0.179 for vbp and 0.116 for vbn at tt)
