@@ -5,7 +5,7 @@
 * input device, eight fingers
 * Fingers are separate instances because plain ngspice gives an nf=8 device about 14% more
 * current than eight single fingers, while HSPICE compatibility (hsa) gives them equal.
-xin1 iout vctrl src vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ moderate inversion, 1/gm near 0.8 kohm at 78 uA
+xin1 iout vctrl src vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ moderate inversion, so 1/gm stays well below R_s
 xin2 iout vctrl src vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xin3 iout vctrl src vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xin4 iout vctrl src vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
