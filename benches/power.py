@@ -122,13 +122,16 @@ def simulate(name, **fields):
     return vcomeas.read_table(os.path.join(folder, f"{name}.dat")), current
 
 
-def logic_current(freq):
-    """Mean logic supply current after done, with the VCO clock at freq."""
+LOGIC_WINDOW_NS = (1260, 1300, 1400)
+
+
+def start_logic(freq):
+    """Starts the logic run with the VCO clock at freq; it runs beside the analog runs."""
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise BenchError("SIGNOFF_DIR is not set")
     period_ns = 1e9 / freq
-    clock_ns, start_ns, stop_ns = 1260, 1300, 1400
+    clock_ns, start_ns, stop_ns = LOGIC_WINDOW_NS
     deck = LOGIC_DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                              root=ROOT, clock_ns=clock_ns, start_ns=start_ns, stop_ns=stop_ns,
                              half_vdd=float(os.environ["SIGNOFF_VDD"]) / 2,
@@ -136,25 +139,30 @@ def logic_current(freq):
     path = os.path.join(folder, "power_logic.sp")
     with open(path, "w") as handle:
         handle.write(deck)
-    run = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "power_logic.log"), "w") as handle:
-        handle.write(run.stdout + run.stderr)
-    if run.returncode != 0:
+    log = open(os.path.join(folder, "power_logic.log"), "w")
+    return subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT, text=True), log
+
+
+def finish_logic(run, log):
+    """Mean logic supply current after done, and the time done rose."""
+    returncode = run.wait()
+    log.close()
+    if returncode != 0:
         raise BenchError("ngspice failed on power_logic, see power_logic.log")
     printed = {}
-    for line in run.stdout.splitlines():
+    for line in open(log.name).read().splitlines():
         parts = line.split("=")
         if len(parts) == 2 and parts[0].strip() in ("done_at", "idd"):
             printed[parts[0].strip()] = float(parts[1])
     if set(printed) != {"done_at", "idd"}:
         raise BenchError("no done time or supply current in power_logic.log")
-    if printed["done_at"] >= start_ns * 1e-9:
+    if printed["done_at"] >= LOGIC_WINDOW_NS[1] * 1e-9:
         raise BenchError(f"done rose at {printed['done_at'] * 1e9:.0f} ns, inside the averaging window")
     return printed["idd"], printed["done_at"]
 
 
-def main():
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def trimmed(vdd):
+    """Band code of a search at 1.0 V, and the trim points (vctrl, f, idd) with that band held."""
 
     # band search at 1.0 V
     table, _ = simulate("power_search", title="band search", vctrl=1.0, override=0, in0=0, in1=0, in2=0,
@@ -187,9 +195,25 @@ def main():
             raise BenchError(f"trim left the control range at {vctrl:.3f} V")
     else:
         raise BenchError(f"no trim within {100 * TOLERANCE}% of 400 MHz in {TRIMS} runs")
+    return code, points
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # The logic run takes its clock at the target, which the trim reaches within 0.5%, so it runs
+    # beside the analog runs and the bench stays inside its time.
+    logic_run, logic_log = start_logic(TARGET)
+    try:
+        code, points = trimmed(vdd)
+    except BaseException:
+        logic_run.kill()
+        logic_run.wait()
+        logic_log.close()
+        raise
 
     vctrl, freq, current = points[-1]
-    logic, done_at = logic_current(freq)
+    logic, done_at = finish_logic(logic_run, logic_log)
     print(f"* logic done at {done_at * 1e9:.1f} ns")
     print(f"code = {code}")
     print(f"vctrl_v = {vctrl:.6g}")

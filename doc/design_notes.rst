@@ -202,6 +202,11 @@ the maximum time step at 2 ns and the mean taken from 1.30 to 1.45 us, the logic
 minutes at tt and gave 42.8 uA after done. The 400 MHz clock still reaches the divider and
 synchroniser flip-flops, which their resets hold but whose clock pins switch. The clock now
 starts at 1.26 us and the mean is taken from 1.30 to 1.40 us, which shortens the run.
+
+In the clean-clone CI run the whole power bench then took 386 s, over the 6 minutes that a single
+run may take, because the search, the trims and the logic ran one after another. The logic run
+now takes its clock at the 400 MHz target, which the trim reaches within 0.5%, and runs beside
+the analog runs in a second ngspice process.
 The first version of the run printed no done
 time, because ``vdd/2`` in a control-section measure has no value there; the half supply is now
 written into the deck as a number.
@@ -309,7 +314,7 @@ Every whole-circuit row holds at the three corners with the core extracted (CI r
 - Power at tt is 0.941 mW against the 0.6 mW aim (limit 1.2 mW). The analog macro draws 480 uA,
   against 384 uA before the core was drawn, because the extracted ring needs more bias current
   for 400 MHz and the stage draws about 1.6 times its bias; the half copy into vbn adds about
-  35 uA. The logic as kit cells adds 42.9 uA after done.
+  35 uA. The logic as kit cells adds 42.8 uA after done.
 - The gain ratio is 1.31 at ss_1v62_m20c against the 1.3 aim (limit 1.6). It was 1.25 there
   with R_s at 9.9 um; the shorter R_s leaves more of the gain to 1/g_m, which varies with the
   control.

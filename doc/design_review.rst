@@ -165,7 +165,7 @@ and vco_buf on the schematic.
      - A glitch-free gate stops the reference domain's clock after done and pd or rst_n reopens
        it. The power bench adds a run of the logic as kit cells after done.
      - logic testbench: the reference domain makes no clock edge in 10 cycles after done
-       (checked after every search). power at tt, extracted core: 0.941 mW, of which the logic as kit cells after done 0.077 mW (42.9 uA).
+       (checked after every search). power at tt, extracted core: 0.941 mW, of which the logic as kit cells after done 0.077 mW (42.8 uA).
    * - R13
      - The synthesis script named the kit's Liberty by an absolute path.
      - low

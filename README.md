@@ -50,7 +50,7 @@ With ten fixed-seed mismatch samples at tt_1v80_27c, the frequency at 0.8 V is a
 and the frequency at 1.2 V at least 469.6 MHz, so every sample keeps more than 15 MHz of margin at
 both ends. At ss_1v62_m20c the margins are 20.6 and 24.7 MHz. The power of 0.941 mW holds
 0.864 mW of the analog macro at 480 uA and 0.077 mW of the logic as kit cells after done
-(42.9 uA); it is within its limit of 1.2 mW and misses the 0.6 mW aim, mostly because the drawn
+(42.8 uA); it is within its limit of 1.2 mW and misses the 0.6 mW aim, mostly because the drawn
 ring needs more current for 400 MHz. The aims for the gain ratio (1.31 at ss_1v62_m20c), the
 power-down current (0.53 uA at ff_1v98_85c) and the phase-noise estimate are missed narrowly,
 and `doc/design_notes.rst` says why.
