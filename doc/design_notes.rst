@@ -300,6 +300,9 @@ along the wire. In the first track order consecutive ring nodes ran side by side
 coupling between them. The stages now sit in the order 1 4 2 5 3, every hop is 19.9 um of metal 4,
 and neighbouring tracks carry nodes two stages apart.
 
+**Device comments.** The cells carry comments after a ``$`` on their device lines. signoff's LVS
+reads them as comments: vco_vi and vco_dac match their layouts with the comments in place.
+
 **Neighbours in the block testbenches.** Each block configuration first listed its neighbours as
 cells with no layout, and signoff then held every row of the bench on the schematic. The
 testbenches now include the neighbours' schematics themselves, and signoff notes them as devices
