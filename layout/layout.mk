@@ -10,5 +10,6 @@ layout: $(LAYOUT_GDS)
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p $(@D)
+	rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	test -s $@
