@@ -51,9 +51,10 @@ and the frequency at 1.2 V at least 469.6 MHz, so every sample keeps more than 1
 both ends. At ss_1v62_m20c the margins are 20.6 and 24.7 MHz. The power of 0.941 mW holds
 0.864 mW of the analog macro at 480 uA and 0.077 mW of the logic as kit cells after done
 (42.8 uA); it is within its limit of 1.2 mW and misses the 0.6 mW aim, mostly because the drawn
-ring needs more current for 400 MHz. The aims for the gain ratio (1.31 at ss_1v62_m20c), the
-power-down current (0.53 uA at ff_1v98_85c) and the phase-noise estimate are missed narrowly,
-and `doc/design_notes.rst` says why.
+ring needs more current for 400 MHz. The aims for the gain ratio (1.31 at ss_1v62_m20c) and the
+power-down current (0.53 uA at ff_1v98_85c) are missed narrowly, and the phase-noise estimate
+misses its aim of -90 dBc/Hz by 2.5 dB at tt; `doc/design_notes.rst` says why. The cascode
+headroom budget of the mirror and the ring is not met; `signoff/pending` has the figures.
 
 Each drawn block has its own configuration of kind analog, which requires zero DRC errors (the
 kit's KLayout deck and Magic's full rules), an LVS match and its row, on the block extracted with
