@@ -87,8 +87,9 @@ Findings on the plan
        sweep or model row reruns it at every corner.
      - medium
      - Sweep at most 2 us and model at most 3 us of transient, faults aimed at the search bench.
-     - ``.ci/run`` in a clean clone on 8 cores: 7 min 24 s in all, 39 CPU minutes. The longest
-       run is pdcurrent at ff_1v98_85c, 189 s (see Run times below).
+     - ``.ci/run`` in a clean clone on 8 cores: 7 min 24 s in all in the first build. With the
+       core drawn: 16 min 7 s and 87 CPU minutes, the longest run pdcurrent at ff_1v98_85c,
+       254 s (see Run times below).
 
 Findings of the second review
 -----------------------------
@@ -206,19 +207,22 @@ Run times
 ---------
 
 The times below are the wall time of each run in the ``signoff run signoff/vco.toml`` that
-``.ci/run`` made in a clean clone on 8 cores. They are read from the start and end times of each
-run's command and log files in ``build/signoff/vco/spec``. The spec stage took 362 s, the faults
-73 s, and the whole of ``.ci/run`` 7 min 24 s.
+``.ci/run`` made in a clean clone on 8 cores, with the core drawn. They are read from the start
+and end times of each run's files in ``build/signoff/vco/spec``. The spec stage took 669 s, the
+faults 213 s, the three block configurations about a minute together, and the whole of
+``.ci/run`` 16 min 7 s. The longest single run is pdcurrent at ff_1v98_85c, 254 s. The power
+bench took 386 s in the run before, with its logic run after the analog runs; it now runs the two
+side by side.
 
 ========================  ============  ============  ============
 bench                     tt_1v80_27c   ss_1v62_m20c  ff_1v98_85c
 ========================  ============  ============  ============
-search                    56 s          45 s          59 s
-sweep                     73 s          64 s          77 s
-sweep, 10 samples         69 to 77 s
-wake                      96 s          82 s          105 s
-power                     71 s
-pdcurrent                 187 s         172 s         189 s
-noise                     14 s          15 s          17 s
-research                  120 s
+search                    139 s         124 s         137 s
+sweep                     150 s         141 s         153 s
+sweep, 10 samples         136 to 157 s
+wake                      204 s         192 s         209 s
+power                     205 s
+pdcurrent                 242 s         236 s         254 s
+noise                     167 s         147 s         161 s
+research                  246 s
 ========================  ============  ============  ============
