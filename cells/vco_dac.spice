@@ -5,7 +5,7 @@
 * The layout adds two dummy units with their switches, all tied to vss, which LVS drops.
 
 * b0, 1 unit
-xs0 iout b0 d0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ code switch, 0.19 to 0.36 V across it at ss to ff (dac_ratio bench, schematic)
+xs0 iout b0 d0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ code switch
 xu0 d0 vbref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy of the vbref diode, 11 uA at tt
 
 * b1, 2 units

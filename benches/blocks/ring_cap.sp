@@ -25,7 +25,7 @@ ren en_drive en 100
 venb enb_drive 0 pwl(0 {vdd} 2n {vdd} 2.2n 0)
 renb enb_drive enb 100
 
-* band code 3 held, the schematic search result at all three corners
+* band code 3 held at every corner, the code the search selects at tt
 vb0 b0_drive 0 {vdd}
 rb0 b0_drive b0 100
 vb1 b1_drive 0 {vdd}
