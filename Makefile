@@ -57,6 +57,12 @@ $(CROSSINGS_DIR)/%.log: build
 	-signoff sim benches/crossings.toml $(CROSSINGS_BENCHES) --corner $* --samples 0 -j 1 \
 		--out $(CROSSINGS_DIR)/$*/whole $(if $(filter schematic,$(CROSSINGS_NETLIST)),--schematic) >> $@ 2>&1
 
+# band-search logic through the stock ORFS flow on sky130hd
+.PHONY: flow
+
+flow:
+	$(PYTHON) flow/run_flow.py
+
 # layout pictures for the documents, written from the built GDS with the klayout module
 PYTHON_EXE ?= python3
 

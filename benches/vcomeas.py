@@ -219,11 +219,15 @@ def phase_noise_dbc(gain_hz_per_v, noise_v_per_rthz, offset_hz):
 
 def read_printed(path):
     """Figures that a deck printed as 'name = number', by name."""
-    printed = {}
     try:
         text = open(path).read()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}")
+    return read_printed_text(text, path)
+
+
+def read_printed_text(text, source="the output"):
+    printed = {}
     for line in text.splitlines():
         match = re.fullmatch(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*", line)
         if not match:
@@ -231,7 +235,7 @@ def read_printed(path):
         try:
             printed[match.group(1)] = float(match.group(2))
         except ValueError:
-            raise MeasureError(f"{match.group(1)} is not a number in {path}: {match.group(2)}")
+            raise MeasureError(f"{match.group(1)} is not a number in {source}: {match.group(2)}")
     return printed
 
 

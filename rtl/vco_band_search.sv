@@ -136,7 +136,7 @@ module vco_band_search #(
         else              phase <= {phase[0], ~phase[1]};
     end
 
-    assign clk_div = phase[1];
+    vco_band_search_clock_buffer divided_clock_buffer (.clk(phase[1]), .buffered(clk_div));
 
     // Window synchroniser and edge
     // Opening and closing pass the same two flops, so the count spans exactly 16 reference cycles
@@ -209,6 +209,19 @@ module vco_band_search_clock_gate (
 );
 
     assign gated = clk & enable;
+
+endmodule
+
+
+// Buffer after the divider register. The flow maps it onto one kit clock buffer and defines the
+// divided clock on its output, because a generated clock on the register's own output stops the
+// clock-tree builder.
+module vco_band_search_clock_buffer (
+    input  logic clk,
+    output logic buffered
+);
+
+    assign buffered = clk;
 
 endmodule
 
