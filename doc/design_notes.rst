@@ -326,3 +326,83 @@ Every whole-circuit row holds at the three corners with the core extracted (CI r
   copy, held off in power-down) and the shorter R_s; the share of each was not run apart.
 - The phase-noise estimate is -87.5 dBc/Hz at its worst corner against the -90 aim (stretch limit
   -85), with the vbn branch the larger part (see Noise of the control path).
+
+Real-number model
+-----------------
+
+The model bench (``benches/model.py``) fits f = F(a(vctrl) + code) at each corner from four
+transistor runs through the sign-off netlists and compares the Icarus model with the transistors
+at nine points that the fit does not use. The figures below come from ``signoff sim
+signoff/vco.toml model`` at each corner, with the core extracted.
+
+**The first hold of a run read the wake, not the code.** The first bench gave 6.99% at tt, with code
+0 at 0.8 V 7% low in the model. The eight codes run through band_ovr started at code 0 right after
+enable, and the window at 35 to 60 ns still held the tail of the wake, so F(0) came out 0.4% low.
+The low end of F takes its curvature from codes 0 to 2, and that error tripled the curvature, which
+then carried code 0 at 0.8 V, 3.2 units below code 0, far off. The same tail made the first point of
+each sweep run 0.35% low. The first hold of every run is now 90 ns, and the error is 0.83%, 0.50% and
+0.56% at tt, ss and ff.
+
+**F had a ceiling.** The first extension of F beyond code 7 was the parabola through the last three
+codes, held at its vertex. In a check of the fit against synthetic circuits with a wrong MSB weight,
+the searched code at vdd (640 MHz at tt) lay above that ceiling (639.6 MHz), and the fit stopped.
+Beyond codes 0 and 7, F now follows the end parabola until its slope has fallen to half the end
+slope and then goes on straight, so it rises without a ceiling and the points at 0.8 and 1.2 V,
+which lie within 3.4 units of the end codes, see only the parabola.
+
+**Code 7 at 1.2 V is the worst point.** At tt the model is 0.83% low there (560.7 against
+565.3 MHz). F bends less above code 7 than the parabola through codes 5 to 7 says, and the point
+lies 3.3 units beyond code 7. The limit is 2% and the aim 1%, so we keep the parabola, which is
+also the one that carries code 0 at 0.8 V to within 0.6%.
+
+**The search around the model started from unknown outputs.** The first search of the testbench
+around the model never finished, and the second one did. rst_n and pd were initialised in their
+declarations, so no asynchronous reset saw an edge at time zero, band stayed unknown, and the model
+(which makes clk_out unknown for an unknown band) gave the divider no clock. The testbench now
+asserts both at 1 ns, as the logic testbench does.
+
+**At ss the search around the model picked code 6, the transistors code 5.** Code 6 runs at
+421.8 MHz at ss, 33.7 counts in a window, so a trial of code 6 is kept or rejected according to
+the phase of the count, and the transistor run and the model run landed on different sides. Both
+codes meet the frequency rows. The testbench now accepts every code that the successive
+approximation can reach from the model's frequencies at 1.0 V, trying both outcomes of a trial
+whose ideal count lies within one count of the threshold, and it requires the transistors' own
+code to be one of them.
+
+**A fault for the model.** A DAC unit that does not weigh like the others changes no row of the
+searched band, because the search and the sweep see one code. We looked for a slip that keeps the
+codes monotonic, since F must rise with the code for the fit. Activating a dummy of the common
+centroid ties it to the b0 line of the middle row and gives two equal codes; a wider or shorter
+unit needs new wiring. One unit of the 4-unit bit placed from the low-threshold nfet keeps the
+geometry, passes DRC and LVS, and makes the bit weigh 5.5 to 6.4 units (b2_weight of the vco_dac
+configuration: 1.38 to 1.60). In the fault run of ``signoff run signoff/vco.toml`` the model error
+is 9.3 to 13.5% over the three corners, and at tt the search still ends at code 3.
+
+Flow of the band-search logic
+-----------------------------
+
+``flow/run_flow.py`` takes the logic through the kit's stock ORFS flow on sky130hd and times the
+final database at the ss_100C_1v60 and ff_n40C_1v95 Liberty corners, one session each. The run of
+the script by itself gave 0 violations, 0.16 ns of setup slack (slow corner) and 0.10 ns of hold
+slack (fast corner) with clk_vco at 1.60 ns.
+
+**The flow did not find the RTL.** ORFS sets ``DESIGN_DIR`` only after it has read the design
+configuration, so paths built from it came out empty. ``flow/config.mk`` finds its own folder from
+``MAKEFILE_LIST``.
+
+**The clock buffer swap matched nothing.** slang names each module after its instance, so deleting
+``vco_band_search_clock_buffer`` or keeping the reference gate modules by name failed. The synthesis
+hook renames the modules back to their plain names, retypes the instances with ``chtype``, and then
+reads the kit buffer in place of the plain one.
+
+**Removal from clear_sync to the divided domain missed.** The release of ``clear_sync`` reached the
+divided-clock flip-flops 1.28 ns (slow) and 0.42 ns (fast) too late for the removal check, and the
+flow could not repair it within a 1.6 ns period. The divider can first rise on the clk_vco edge that
+releases clear_sync, but every divided flip-flop then holds its reset value at D, because the first
+window opens three reference cycles later, so the release changes no flip-flop. The removal check on
+that path is dropped and the recovery check stays. If the schedule or the reset values change, this
+exception must be looked at again.
+
+**Exceptions could vanish silently.** OpenSTA only warns when a name in an exception matches
+nothing, so a renamed register would drop its exception. The SDC builds every exception through a
+procedure that stops the flow when a pattern matches nothing.

@@ -187,6 +187,41 @@ and vco_buf on the schematic.
        prints.
      - tests/test_vcomeas.py: known answer, twice the density and the gain at 6 dB, missing and
        garbled figures fail; noise bench at every corner.
+   * - R16
+     - A cubic fitted on one sweep and compared at the midpoints of that sweep agrees within about
+       0.1% whatever the transistors do, every code got the searched code's gain (about 3.5% off
+       at code 0 and 0.8 V), and the model held clk_out low in power-down where vco_buf holds it
+       high.
+     - high
+     - The model follows the circuit, f = F(a(vctrl) + code). F is the eight codes at 1.0 V with
+       monotone cubic pieces, a(v) is a cubic in (v - 1.0) from the searched code's sweep, and the
+       nine comparison points are codes 0 and 7 at 0.8 and 1.2 V and the searched code between its
+       fit points. pd holds clk_out high.
+     - model bench, extracted core: error_pct 0.83, 0.50 and 0.56% at tt, ss and ff (worst points
+       code 7 at 1.2 V, code 0 at 0.8 V and code 0 at 0.8 V). tests/test_model.py feeds the
+       comparison a model 3% off at one point, which fails the 2% limit. The fault
+       msb_unit_low_threshold moves the error to 9.3 to 13.5% over the corners.
+   * - R17
+     - A generated clock on the divider register's output stops clock-tree synthesis, and the
+       planned clk_vco (code 7 at vdd control, near 1 to 1.3 GHz) cannot be met at the slow
+       Liberty corner, although no search runs faster than code 7 at 1.0 V.
+     - medium
+     - The divided clock is a generated clock on a kit clock buffer (clkbuf_2) after the divider
+       register. clk_vco is 1.60 ns (625 MHz), and the row model_clock holds code 7 at 1.0 V below
+       625 MHz at every corner. The flow script times each Liberty corner in its own session on
+       the final database.
+     - model bench: code 7 at 1.0 V runs at 501.8, 436.1 and 549.0 MHz at tt, ss and ff. flow
+       script: 0 violations, setup slack 0.16 ns (slow), hold slack 0.10 ns (fast).
+   * - R18
+     - The logic bench runs with no corners, so its parameters can only come from a committed
+       file, which can fall behind the circuit.
+     - medium
+     - The model bench runs the band search around its freshly fitted model at each corner and
+       prints its failures (row model_logic). The logic bench uses committed sets from model-bench
+       runs that span the slowest and fastest plans, made by ``model/make_params.py``.
+     - model bench: 0 failures at tt, ss and ff; at ss the search around the model ends on code 6
+       and the transistors' on code 5, both reachable from the model's frequencies (code 6 counts
+       33.7 against a threshold of 33).
    * - R19
      - The block rows could not be measured alone or could not fail: the DAC has no supply of
        its own, seven equal units are always monotonic, and corner windows wide enough for the

@@ -26,8 +26,11 @@ extracted from their layouts (capacitance only) and vco_mirror and vco_buf on th
 estimated wire loads, so every figure in the first table is *extracted core*. signoff labels these
 rows "met on the schematic", because two blocks have no layout. The logic is co-simulated in
 Icarus, and runs as kit transistor cells in the power-down bench and in the logic part of the
-power bench. The real-number model, the logic's bench around it and the flow are not built yet,
-so the verdict of `signoff/vco.toml` is SIGNOFF OPEN, with the open items in `signoff/pending`.
+power bench. The model rows come from the model bench, which fits the real-number model to the
+transistors at each corner and runs it in Icarus; the flow rows come from one run of the stock
+ORFS flow, timed at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5%
+derate. The verdict of `signoff/vco.toml` is SIGNOFF OPEN, with the open items in
+`signoff/pending`.
 
 | figure | limit | aim | tt_1v80_27c | ss_1v62_m20c | ff_1v98_85c |
 |---|---|---|---|---|---|
@@ -45,6 +48,12 @@ so the verdict of `signoff/vco.toml` is SIGNOFF OPEN, with the open items in `si
 | duty cycle, % (`search.duty_pct`, stretch) | 45 to 55 | | 48.3 | 50.6 | 47.2 |
 | frequency after a second search at 1.62 V, MHz (`research.freq_mhz2`) | 360 to 440 | | 405.9 | | |
 | unknown outputs after reset, Icarus (`logic.reset_unknowns`) | 0 | | 0, run once with no corners | | |
+| model against transistors, worst of nine points, % (`model.error_pct`) | at most 2 | 1 | 0.83 | 0.50 | 0.56 |
+| band search around the fitted model, failed checks (`model.logic_failures`) | 0 | | 0 | 0 | 0 |
+| code 7 at 1.0 V, fastest clock of a search, MHz (`model.freq_code7_mhz`) | below 625, the flow's clk_vco | | 501.8 | 436.1 | 549.0 |
+| flow: routing DRC and antenna violations (`flow.violations`) | 0 | | 0, run once with no corners | | |
+| flow: worst setup slack, ns (`flow.setup_slack_ns`) | at least 0 | positive | 0.162 (slow Liberty) | | |
+| flow: worst hold slack, ns (`flow.hold_slack_ns`) | at least 0 | positive | 0.099 (fast Liberty) | | |
 
 With ten fixed-seed mismatch samples at tt_1v80_27c, the frequency at 0.8 V is at most 321.6 MHz
 and the frequency at 1.2 V at least 469.6 MHz, so every sample keeps more than 15 MHz of margin at
@@ -106,6 +115,35 @@ Two commands do all the set-up and work from a clean clone:
 
 `.ci/run` installs the packages that these need and calls `make test`.
 
+### The model in a chip simulation
+
+`model/vco_model.sv` stands in for the transistors in chip simulations. It takes a real `vctrl`,
+`band[2:0]` and `pd` and makes `clk_out`, with f = F(a(vctrl) + band): F is the frequency of the
+eight codes at 1.0 V, and a(v) the V-to-I current in DAC units, counted from 1.0 V. pd holds clk_out
+high, as vco_buf does, and an unknown band or pd makes it unknown. After pd falls the frequency
+follows a first-order lag taken from the wake of each corner.
+
+```
+iverilog -g2012 -o chip.vvp model/vco_model.sv rtl/vco_band_search.sv chip_tb.sv
+vvp chip.vvp +vco_model_params=model/params/ss_1v62_m20c.params
+```
+
+| parameter | default | meaning |
+|---|---|---|
+| PARAMS | `model/params/tt_1v80_27c.params` | parameter set, overridden by `+vco_model_params=PATH` |
+| STEP_NS | 0.005 | fixed integration step; clk_out toggles on the step where the phase crosses a half cycle |
+| NOISE | 1 | Gaussian noise at the control input, rms sqrt(S_v / (2 STEP)), with S_v the control-input density at 1 MHz |
+| SEED | 1 | seed of the noise |
+
+The sets in `model/params/` are fitted by the model bench of a `signoff run` at each corner, on the
+extracted core, and written by `python3 model/make_params.py build/signoff/vco`; each file says so
+in its first line. The model reads a set strictly: a missing, unknown or unreadable entry, or codes
+that do not rise, stop the simulation. Inside 0.8 to 1.2 V the model meets the transistors within
+the model_error row; outside it, a(v) runs straight between measured points of the code that the
+search selected at that corner, so other codes far from 1.0 V are less exact there. The model has
+no supply or temperature input (the sets carry the corners), its noise is white, and its lag acts
+on every change of frequency, band switching included.
+
 Longer runs stay outside CI, and their results are committed:
 
 - `make crossings` runs the block benches and the whole-circuit search, sweep and wake at seven
@@ -118,7 +156,8 @@ Longer runs stay outside CI, and their results are committed:
 
 The project needs these tools on the path: ngspice 45 with XSPICE and d_cosim for Icarus
 (`ivlng`), Icarus Verilog 13, Yosys with `read_slang`, Magic (for the layout scripts), Python 3
-with pytest, the SKY130 kit under `$PDK_ROOT`, and `signoff`, which runs Magic, Netgen and KLayout
+with pytest, the SKY130 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` (the
+flow of the band-search logic, with OpenROAD and Yosys), and `signoff`, which runs Magic, Netgen and KLayout
 for DRC, LVS and extraction. `make pictures` needs the klayout module in `$PYTHON_EXE`. The project's sign-off is `signoff run`. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
 `signoff/pending`.
@@ -130,7 +169,9 @@ and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item 
 | `cells/` | the five analog blocks and `vco_core`, hand-written SPICE |
 | `layout/` | Magic Tcl scripts of the drawn blocks (vco_vi, vco_dac, vco_ring), from the kit's device generators |
 | `rtl/` | band-search logic, its d_cosim wrapper, the Yosys script and the cell-netlist writer |
-| `benches/` | whole-circuit ngspice decks, the shared stimulus, the measurement scripts, the crossing corners, and block benches in `benches/blocks/` |
+| `model/` | the real-number model, its fit and comparison (`vco_fit.py`), and the committed parameter sets with their generator |
+| `flow/` | the ORFS configuration, SDC and script that take the band-search logic to a routed layout and print its violations and slack |
+| `benches/` | whole-circuit ngspice decks, the shared stimulus, the measurement scripts, the model bench and its Icarus testbenches in `benches/model/`, the crossing corners, and block benches in `benches/blocks/` |
 | `signoff/` | the sign-off configurations (the whole circuit and each drawn block), the locked limits and the pending list |
 | `tests/` | tests of the measurement scripts and block benches, the logic testbench, and planted faults |
 | `doc/` | the design review table, the design notes, the crossings tables and the layout pictures |
