@@ -82,7 +82,9 @@ def finish(name, run):
 
 
 # Control points of the searched code: the cubic is fitted on FIT_V, and BETWEEN_V and the codes 0
-# and 7 at the range ends are the comparison points. OUTSIDE_V carries the model beyond the fit.
+# and 7 at the range ends are the comparison points. The points from 0 V to vdd outside the range
+# carry the model beyond the fit. The first hold of each run is longer, because the tail of the
+# wake still moves the frequency by 0.4% at 60 ns. The four runs add up to 2.86 us of transient.
 FIT_V = [0.80, 0.85, 0.90, 0.95, 1.00, 1.05, 1.10, 1.15, 1.20]
 BETWEEN_V = [0.825, 0.925, 1.025, 1.075, 1.175]
 ENDS = [(7, 1.2), (0, 1.2), (0, 0.8), (7, 0.8)]

@@ -357,11 +357,215 @@ def wake_figures(table, at=150e-9, settled=(400e-9, 600e-9), tolerance_pct=1.0):
     return figures, []
 
 
+# supply pushing
+
+def least_squares_slope(x, y):
+    """Slope of the least-squares line through the points (x, y)."""
+    if len(x) != len(y):
+        raise MeasureError("x and y lists differ in length")
+    if len(x) < 2:
+        raise MeasureError("fewer than two points")
+    if not all(math.isfinite(value) for value in list(x) + list(y)):
+        raise MeasureError("a point is not finite")
+    mean_x = sum(x) / len(x)
+    mean_y = sum(y) / len(y)
+    spread = sum((a - mean_x) ** 2 for a in x)
+    if spread == 0:
+        raise MeasureError("x does not vary")
+    return sum((a - mean_x) * (b - mean_y) for a, b in zip(x, y)) / spread
+
+
+def level_name(volts):
+    """1.62 V as 1v62, for figure names."""
+    return f"{volts:.2f}".replace(".", "v")
+
+
+def pushing_figures(table, least=50e-9, window=40e-9):
+    """Frequency at each supply level held after done, over the last `window` of the level's last
+    hold, and the least-squares slope of frequency against supply."""
+    time = column(table, "time")
+    supply_v = column(table, "v(vdd)")
+    clk = column(table, "v(clk_out)")
+    done = first_crossing(time, column(table, "v(done)"), supply_v[0] / 2, "rise")
+
+    # A level held more than once keeps its last hold, so the corner's own supply is taken after
+    # its step and not straight after the search. The level is the mean over the window, because a
+    # plateau can begin on the last point of a supply edge.
+    holds = {}
+    for begin, end, _ in plateaus(time, supply_v, least):
+        if end - max(begin, done) >= window:
+            level = mean(time, supply_v, end - window, end)
+            holds[round(level, 3)] = (level, end)
+    if len(holds) < 3:
+        raise MeasureError(f"{len(holds)} supply levels held after done, at least 3 needed")
+
+    levels, freq, codes, drift, lines = [], [], [], [], []
+    for level, end in sorted(holds.values()):
+        half = level / 2
+        start = end - window
+        f = frequency(time, clk, half, start, end)
+        first = frequency(time, clk, half, start, end - window / 2)
+        second = frequency(time, clk, half, end - window / 2, end)
+        levels.append(level)
+        freq.append(f / 1e6)
+        codes.append(code_at(table, BAND, end, level))
+        drift.append(100.0 * abs(second - first) / f)
+        lines.append(f"supply {level:.3f} V  f {f / 1e6:.3f} MHz  code {codes[-1]}")
+    if len(set(codes)) != 1:
+        raise MeasureError(f"the band code changed with the supply: {codes}")
+    names = [f"freq_{level_name(level)}_mhz" for level in levels]
+    if len(set(names)) != len(names):
+        raise MeasureError("two supply levels round to the same name")
+
+    figures = dict(zip(names, freq))
+    figures["pushing_mhz_per_v"] = least_squares_slope(levels, freq)
+    figures["drift_pct"] = max(drift)
+    figures["code"] = codes[0]
+    figures["points"] = len(levels)
+    return figures, lines
+
+
+# datasheet traces
+
+def local_gains(vctrl, freq):
+    """Local gain of each control step, placed at the step's middle, as (vctrl, gain) pairs."""
+    _, gains = gain_ratio(vctrl, freq)
+    return [((a + b) / 2, gain) for a, b, gain in zip(vctrl, vctrl[1:], gains)]
+
+
+SWEEP_POINT = re.compile(r"point vctrl (\S+) V  f (\S+) MHz")
+
+
+def sweep_points(table):
+    """The control and frequency of each plateau, exactly as sweep_figures measures them."""
+    figures, lines = sweep_figures(table)
+    vctrl, freq = [], []
+    for line in lines:
+        match = SWEEP_POINT.fullmatch(line)
+        if match:
+            vctrl.append(float(match.group(1)))
+            freq.append(float(match.group(2)))
+    if len(vctrl) != figures["points"]:
+        raise MeasureError(f"{len(vctrl)} sweep points read, {figures['points']} measured")
+    return vctrl, freq, figures
+
+
+def wake_trace(table, span=300e-9):
+    """Frequency of every period after the last enable, as (start after enable, frequency) pairs."""
+    time = column(table, "time")
+    half = supply(table) / 2
+    enable = last_crossing(time, column(table, "v(pd)"), half, "fall")
+    check_window(time, enable, enable + span)
+    cycles = periods(time, column(table, "v(clk_out)"), half, enable, enable + span)
+    if len(cycles) < 3:
+        raise MeasureError("fewer than three periods after enable")
+    return [(begin - enable, 1.0 / length) for begin, length in cycles]
+
+
+def code_trace(table, names=BAND):
+    """Code of the named columns, least significant first, at every time point, each bit read
+    against half the supply at that point."""
+    time = column(table, "time")
+    supply_v = column(table, "v(vdd)")
+    bits = [column(table, name) for name in names]
+    codes = []
+    for k in range(len(time)):
+        codes.append(sum((1 << n) for n, bit in enumerate(bits) if bit[k] > supply_v[k] / 2))
+    return time, codes
+
+
+MODEL_POINT = re.compile(r"\* code (\d) at (\S+) V: transistors (\S+) MHz, model (\S+) MHz, (fitted|compared)")
+
+
+def read_model_points(text):
+    """Transistor and model frequencies that the model bench printed, as (code, vctrl, transistor MHz,
+    model MHz, kind) tuples."""
+    points = []
+    for line in text.splitlines():
+        if not line.startswith("* code "):
+            continue
+        match = MODEL_POINT.fullmatch(line.strip())
+        if not match:
+            raise MeasureError(f"unreadable model point: {line.strip()}")
+        try:
+            values = [float(match.group(n)) for n in (2, 3, 4)]
+        except ValueError:
+            raise MeasureError(f"unreadable model point: {line.strip()}") from None
+        if not all(math.isfinite(value) and value >= 0 for value in values):
+            raise MeasureError(f"model point out of range: {line.strip()}")
+        points.append((int(match.group(1)), values[0], values[1], values[2], match.group(5)))
+    if not points:
+        raise MeasureError("no model points")
+    return points
+
+
+BSIM_PARTS = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs"}
+
+
+def noise_contributions(text, tolerance=0.01):
+    """Output noise power of each device instance, V^2/Hz, from ngspice's 'print all' of a noise1 plot
+    at one frequency. ngspice prints every entry as a density in V/sqrt(Hz). A transistor's total is
+    onoise.m.PATH.MODEL, with its parts after one more dot, and a resistor's onoise_r.PATH.NAME or
+    onoise_rNAME, with its parts after an underscore. Only totals are added, and their sum must give
+    onoise_spectrum within the tolerance."""
+    total = None
+    devices = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        if "=" not in line:
+            raise MeasureError(f"line {number} of the noise summary is not a name and a value")
+        name, _ = (part.strip() for part in line.split("=", 1))
+        density = parse_noise_value(line)
+        if name in ("frequency", "inoise_spectrum"):
+            continue
+        if name == "onoise_spectrum":
+            total = density
+            continue
+        if name.startswith("onoise.m."):
+            parts = name.split(".")
+            if parts[-1] in BSIM_PARTS:
+                continue
+            path = ".".join(parts[2:-1])
+        elif name.startswith("onoise_r."):
+            if name.endswith(("_1overf", "_thermal")):
+                continue
+            path = ".".join(name.split(".")[1:-1])
+        elif name.startswith("onoise_r"):
+            if name.endswith(("_1overf", "_thermal")):
+                continue
+            path = name[len("onoise_"):]
+        else:
+            raise MeasureError(f"unknown entry {name} in the noise summary")
+        if not path:
+            raise MeasureError(f"no device path in {name}")
+        devices[path] = devices.get(path, 0.0) + density ** 2
+    if total is None:
+        raise MeasureError("no onoise_spectrum in the noise summary")
+    if not devices:
+        raise MeasureError("no device entries in the noise summary")
+    summed = math.sqrt(sum(devices.values()))
+    if abs(summed - total) > tolerance * total:
+        raise MeasureError(f"the devices add up to {summed:.4g} V/sqrt(Hz), onoise_spectrum is {total:.4g}")
+    return total, devices
+
+
+def parse_noise_value(line):
+    try:
+        value = float(line.split("=", 1)[1])
+    except (IndexError, ValueError):
+        raise MeasureError(f"unreadable noise entry: {line.strip()}") from None
+    if not math.isfinite(value) or value < 0:
+        raise MeasureError(f"noise entry out of range: {line.strip()}")
+    return value
+
+
 FIGURES = {
     "search": search_figures,
     "research": research_figures,
     "sweep": sweep_figures,
     "wake": wake_figures,
+    "pushing": pushing_figures,
 }
 
 
