@@ -57,6 +57,41 @@ $(CROSSINGS_DIR)/%.log: build
 	-signoff sim benches/crossings.toml $(CROSSINGS_BENCHES) --corner $* --samples 0 -j 1 \
 		--out $(CROSSINGS_DIR)/$*/whole $(if $(filter schematic,$(CROSSINGS_NETLIST)),--schematic) >> $@ 2>&1
 
+# band search around the model for every committed parameter set, and the reset test
+# (signoff runs the same command as its logic bench)
+.PHONY: logic-bench logic-sets model-params
+
+logic-bench: logic-cosim
+	$(PYTHON) benches/logic/run.py
+
+# too-slow and too-fast sets from the committed corner sets
+logic-sets:
+	$(PYTHON) model/make_logic_sets.py
+
+# corner sets from the model bench of a finished signoff run of signoff/vco.toml
+model-params:
+	$(PYTHON) model/make_params.py build/signoff/vco
+
+# datasheet: supply pushing at each corner, the noise split and the figures, outside CI
+# DATASHEET_RUN must hold a finished `signoff run signoff/vco.toml`.
+DATASHEET_CORNERS := tt_1v80_27c ss_1v62_m20c ff_1v98_85c
+DATASHEET_RUN ?= build/signoff/vco
+DATASHEET_RUN_NAME ?= signoff run signoff/vco.toml of commit $(shell git rev-parse --short HEAD)
+DATASHEET_PUSHING_NAME ?= signoff sim benches/datasheet.toml pushing of commit $(shell git rev-parse --short HEAD)
+DATASHEET_DIR := build/datasheet
+
+.PHONY: datasheet
+
+datasheet: build
+	for corner in $(DATASHEET_CORNERS); do \
+		signoff sim benches/datasheet.toml pushing --corner $$corner --samples 0 -j 1 \
+			--out $(DATASHEET_DIR)/$$corner || exit 1; \
+	done
+	$(PYTHON) doc/noise_split.py $(DATASHEET_RUN) tt_1v80_27c $(DATASHEET_DIR)/noise_split
+	$(PYTHON) doc/datasheet_plots.py $(DATASHEET_RUN) "$(DATASHEET_RUN_NAME)" \
+		--pushing $(DATASHEET_CORNERS:%=$(DATASHEET_DIR)/%) --pushing-name "$(DATASHEET_PUSHING_NAME)" \
+		--split $(DATASHEET_DIR)/noise_split
+
 # band-search logic through the stock ORFS flow on sky130hd
 .PHONY: flow
 

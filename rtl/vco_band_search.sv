@@ -3,7 +3,8 @@
 // domain, which counts, compares with THRESHOLD and keeps or clears each trial bit from b2 down to b0.
 // Nothing returns from the divided domain, so done rises on the reference schedule at most 61
 // cycles after pd falls, and the divider and the reference clock then stop with the band code held.
-// band_ovr applies band_in without a search.
+// band_ovr applies band_in without a search and holds the search in reset like pd, so its fall
+// starts a fresh search.
 
 `timescale 1ns / 1ps
 
@@ -36,16 +37,19 @@ module vco_band_search #(
     localparam int unsigned STEP_BITS     = $clog2(DONE_STEP + 1);
 
     // Reference clock gate
-    // ref_clk is stopped here while pd = 1 so that a running reference draws no current in power-down.
-    // The gate is its own module so that synthesis cannot put an inverter straight on ref_clk, which
-    // would toggle at 50 MHz in power-down. A runt at either edge of pd is harmless because the
-    // reference domain is then held in reset.
+    // ref_clk is stopped here while pd = 1 so that a running reference draws no current in power-down,
+    // and while band_ovr = 1, which needs no search. The gate is its own module so that synthesis
+    // cannot put an inverter straight on ref_clk, which would toggle at 50 MHz in power-down. A runt
+    // at either edge of the hold is harmless because the reference domain is then held in reset.
+    logic ref_hold;
     logic ref_blocked_n;
     logic ref_gated;
 
+    assign ref_hold = pd | band_ovr;
+
     vco_band_search_ref_gate ref_gate (
         .ref_clk   (ref_clk),
-        .pd        (pd),
+        .hold      (ref_hold),
         .ref_gate_n(ref_blocked_n)
     );
 
@@ -56,14 +60,15 @@ module vco_band_search #(
     logic ref_rst_n;
     logic ref_domain_clk;
 
-    assign ref_arst_n = rst_n & ~pd;
+    assign ref_arst_n = rst_n & ~ref_hold;
 
     vco_band_search_sync ref_sync (.clk(ref_domain_clk), .arst_n(ref_arst_n), .q(ref_rst_n));
 
     // Reference domain clock stop
     // After done the schedule has nothing left to do, so its clock is stopped to save the 50 MHz
     // clock power. The enable changes only on the falling edge, while the clock is low, so the gate
-    // makes no runt pulse. pd or rst_n sets it again, and the next search starts with the clock on.
+    // makes no runt pulse. pd, band_ovr or rst_n sets it again, and the next search starts with the
+    // clock on.
     logic ref_enable;
     logic done_ref;
 
@@ -188,14 +193,14 @@ module vco_band_search #(
 endmodule
 
 
-// NAND with pd, so that ref_clk sees one gate whose output pd holds high
+// NAND with the hold, so that ref_clk sees one gate whose output the hold keeps high
 module vco_band_search_ref_gate (
     input  logic ref_clk,
-    input  logic pd,
+    input  logic hold,
     output logic ref_gate_n
 );
 
-    assign ref_gate_n = ~(ref_clk & ~pd);
+    assign ref_gate_n = ~(ref_clk & ~hold);
 
 endmodule
 

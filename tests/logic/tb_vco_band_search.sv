@@ -115,6 +115,7 @@ module tb_vco_band_search;
 
     // Clock edges of the reference domain, behind its stop gate
     int ref_domain_edges = 0;
+    int ref_edges_before_ovr = 0;
 
     always @(posedge dut.ref_domain_clk) ref_domain_edges++;
 
@@ -258,6 +259,7 @@ module tb_vco_band_search;
         band_ovr = 1'b1;
         band_in  = 3'd7;
         #1;
+        ref_edges_before_ovr = ref_domain_edges;
         check(band == 3'd7 && done && !band_err, "override applies band_in in power-down");
         #200;
         pd = 1'b0;
@@ -270,7 +272,41 @@ module tb_vco_band_search;
         #1;
         check(band == 3'd2 && done && !band_err, "override follows band_in");
         check(divider_edges == 0, "divider idle under override");
+        check(ref_domain_edges == ref_edges_before_ovr, "reference domain clock stopped under override");
+
+        // Lowering band_ovr without pd starts a fresh search, so done never reports a code that no
+        // whole search selected.
+        set_plan(285.0, 570.0);
         band_ovr = 1'b0;
+        ref_cycles = 0;
+        #0.1;
+        check(band == 3'd4 && !done && !band_err, "band_ovr falling starts a search at code 4 with done low");
+        wait (done);
+        #0.1;
+        check(ref_cycles <= 61 && band == expected_code() && band_err == expected_err(),
+              $sformatf("search after band_ovr falls, code %0d in %0d cycles", band, ref_cycles));
+
+        // band_ovr raised and lowered inside a search
+        ref_cycles = 0;
+        pd = 1'b1;
+        #200;
+        pd = 1'b0;
+        ref_cycles = 0;
+        wait (ref_cycles == 30);
+        band_ovr = 1'b1;
+        band_in  = 3'd7;
+        #1;
+        check(band == 3'd7 && done && !band_err, "band_ovr inside a search applies band_in at once");
+        wait (ref_cycles == 40);
+        band_ovr = 1'b0;
+        ref_cycles = 0;
+        #0.1;
+        check(!done && band == 3'd4, "band_ovr falling inside a search restarts it");
+        wait (done);
+        #0.1;
+        check(ref_cycles <= 61 && band == expected_code(),
+              $sformatf("restarted search, code %0d in %0d cycles", band, ref_cycles));
+
         set_plan(200.0, 400.0);
         search("search after override", 8.0);
 

@@ -98,8 +98,8 @@ and the ring starts from a defined stopped state set by en.
 | clk_out | out | VCO clock, full swing, into the PLL divider |
 | pd | in | 1 powers the macro down, asynchronous |
 | rst_n | in | logic reset, active low, asynchronous assert |
-| ref_clk | in | 50 MHz reference for the band search, gated off inside while pd = 1 |
-| band_ovr, band_in[2:0] | in | band_ovr = 1 applies band_in and skips the search |
+| ref_clk | in | 50 MHz reference for the band search, gated off inside while pd = 1 or band_ovr = 1 |
+| band_ovr, band_in[2:0] | in | band_ovr = 1 applies band_in and skips the search; its fall starts a search, as the fall of pd does |
 | band[2:0], done | out | band code in use, and done = 1 once the search has ended or the override is applied |
 | band_err | out | the search ended at code 7 still slow (count below 29) or at code 0 still fast (count above 40) |
 

@@ -1,0 +1,286 @@
+# VCO macro datasheet
+
+The macro is a 400 MHz ring-oscillator VCO for the clock PLL of a duty-cycled image sensor, built
+on SKY130. The ring runs on the current of a source-degenerated V-to-I converter, and its
+frequency follows that current almost in proportion, so the tuning gain stays nearly flat across
+the 0.8 to 1.2 V control range. A 3-bit band DAC adds a fixed current per code to that of the
+V-to-I converter. After each enable, while the chip holds the control at 1.0 V, band-search
+logic counts the divided clock against a 50 MHz reference and sets the band code by successive
+approximation. The macro wakes from power-down within about 50 ns, so the sensor can sleep
+between frames.
+
+```
+ vctrl --> [vco_vi] --+--> [vco_mirror] ==vbp,vbpc,vbn==> [vco_ring] --> [vco_buf] --> clk_out
+   lvt input, R_s,    |     wide-swing PMOS,               5 starved       level        (divider
+   bias sink, ref     |     enable switches                stages          restoring     load)
+             vbref ---+--> [vco_dac] <-- band[2:0]                                         |
+   pd ----> en/enb to every analog block                                                   |
+ ref_clk --> [vco_band_search] <-- clk_out ----------------------------------------------+
+             band[2:0], done, band_err; pins pd, rst_n, band_ovr, band_in[2:0]
+```
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, shared by the analog blocks and the logic |
+| vctrl | in | control voltage, 0.8 to 1.2 V in use, 0 V to vdd allowed |
+| clk_out | out | full-swing VCO clock into the PLL divider |
+| pd | in | 1 powers the macro down, asynchronous |
+| rst_n | in | logic reset, active low, asserted asynchronously |
+| ref_clk | in | 50 MHz reference for the band search, gated off inside while pd = 1 or band_ovr = 1 |
+| band_ovr | in | 1 applies band_in[2:0] and skips the search; its fall starts a search, as the fall of pd does |
+| band_in[2:0] | in | band code applied while band_ovr = 1 |
+| band[2:0] | out | band code in use |
+| done | out | 1 once the search has ended or the override is applied |
+| band_err | out | 1 when the search ended at code 7 still slow (count below 29) or at code 0 still fast (count above 40) |
+
+## Operating conditions
+
+| quantity | value |
+|---|---|
+| supply | 1.62 to 1.98 V |
+| temperature | -20 to 85 C |
+| control in use | 0.8 to 1.2 V, held at 1.0 V during the band search |
+| reference | 50 MHz |
+| output load | divider input, two sky130_fd_sc_hd__dfxtp_1 clock pins and 20 fF of wire, on a supply of its own |
+
+Every figure below is taken at three corners of process, supply and temperature:
+
+| corner | process | vdd | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| tt_1v80_27c | tt | 1.80 V | 27 C | typical |
+| ss_1v62_m20c | ss | 1.62 V | -20 C | high |
+| ff_1v98_85c | ff | 1.98 V | 85 C | low |
+
+The benches drive vctrl through 1 kohm, the logic pins through 100 ohm and ref_clk through 50 ohm
+with 200 ps edges.
+
+## Operation
+
+When pd falls, the bias chain and the ring start from a defined stopped state and the search
+starts on the next reference edges. It tries code 4, then a code two steps up or down, then one
+more step, and each trial counts the clock divided by four over 16 reference cycles. done rises 60
+or 61 reference cycles after the enable, which is about 1.2 us. The code stays in place until the
+next pd or rst_n, so the PLL can take over the control as soon as done is high.
+For example, at tt_1v80_27c the search tries codes 4, 2 and 3, keeps code 3 and gives 409.8 MHz
+at 1.0 V control.
+
+With band_ovr = 1 the logic skips the search, applies band_in and raises done. A chip that has
+stored a code from an earlier search can use this to wake without the 1.2 us search. band_ovr holds
+the search in reset as pd does, so when it falls, done drops and a whole new search runs; done
+never reports a code that no whole search selected. band_err
+flags a search that ran out of codes at either end, where the ring is too slow at code 7 or too
+fast at code 0 for the search to reach its target.
+
+In power-down the V-to-I branch is opened by a series switch, the mirror is switched off and vbref
+is clamped to vss, and the reference is gated off inside the logic.
+
+## Results
+
+The figures come from the `signoff run signoff/vco.toml` of commit 029f09d in a clean clone
+(spec stage 1009 s, faults 376 s, verdict SIGNOFF OPEN with only logic_bench open). In every
+whole-circuit bench vco_vi, vco_dac and vco_ring are extracted from their layouts (capacitance
+only), and vco_mirror and vco_buf are schematics with estimated wire loads. We call this the
+*extracted core*. signoff labels these rows "met on the schematic", because two blocks have no
+layout. The supply pushing comes from a separate run, described in its own section below.
+
+| figure | limit | tt_1v80_27c | ss_1v62_m20c | ff_1v98_85c | netlist | bench |
+|---|---|---|---|---|---|---|
+| frequency at 1.0 V after the search, MHz | 360 to 440 at tt, 340 to 460 at every corner | 409.8 | 406.9 | 391.0 | extracted core | search |
+| band code found | | 3 | 5 | 2 | extracted core | search |
+| reference cycles to done | at most 64 | 60 | 60 | 60 | extracted core, logic co-simulated | search |
+| band_err after a good search | 0 (project row) | 0 | 0 | 0 | extracted core | search |
+| largest over smallest local gain, 0.8 to 1.2 V | at most 1.6 | 1.26 | 1.31 | 1.10 | extracted core | sweep |
+| local gain, smallest to largest, MHz/V | | 371 to 468 | 272 to 356 | 445 to 491 | extracted core | sweep |
+| frequency at 0.8 V, MHz (coverage) | at most 360 | 320.3 | 339.4 | 294.1 | extracted core | sweep |
+| frequency at 1.2 V, MHz (coverage) | at least 440 | 488.1 | 464.7 | 482.7 | extracted core | sweep |
+| worst of 10 mismatch samples at 0.8 V / 1.2 V, MHz | at most 360 / at least 440 | 321.6 / 469.6 | not run | not run | extracted core | sweep |
+| frequency error 150 ns after enable, % | at most 1 | 0.003 | 0.048 | 0.058 | extracted core | wake |
+| time to within 1% after enable, ns | | 38.5 | 45.1 | 28.7 | extracted core | wake |
+| power at 400 MHz, mW | at most 1.2 at tt | 0.941 | not run | not run | extracted core, logic as kit cells | power |
+| power-down current, uA | at most 2 | 0.023 | 0.017 | 0.529 | extracted core, logic as kit cells | pdcurrent |
+| phase noise at 1 MHz, estimate from .noise, dBc/Hz (stretch) | at most -85 | -87.5 | -88.6 | -87.6 | extracted core | noise |
+| duty cycle at the divider input, % (stretch) | 45 to 55 | 48.3 | 50.6 | 47.2 | extracted core | search |
+| model error against the transistors, % | at most 2 | 0.83 | 0.50 | 0.56 | model against extracted core | model |
+| code 7 at 1.0 V, the fastest clock of a search, MHz | at most 625 (project row) | 501.8 | 436.1 | 549.0 | extracted core | model |
+| code 7 at 1.2 V, the fastest output in use, MHz | | 565.3 | 488.6 | 618.3 | extracted core | model |
+| supply pushing, least-squares slope over 1.62 to 1.98 V, MHz/V | | -25.1 | +107.6 | -46.7 | extracted core | pushing (separate run) |
+| frequency after a second search at 1.62 V, MHz | 360 to 440 (project row) | 405.9 | not run | not run | extracted core | research |
+
+A few of these need a word. The limits are the specification's, except the three marked as
+project rows, which the sign-off configuration adds. signoff runs the ten fixed-seed mismatch samples at tt_1v80_27c
+only. Power is specified at typical, so the power bench runs only there, with the control trimmed
+to 0.981 V for 402.0 MHz. It holds 0.864 mW of the analog macro (480.0 uA) and 0.077 mW of the
+logic as kit cells after done (42.8 uA). The second search (research bench) runs once at
+tt_1v80_27c, because the bench itself moves the supply from 1.80 to 1.62 V.
+
+The phase noise is an estimate from .noise. ngspice has no periodic noise analysis, so the noise
+bench refers the small-signal noise of the vbp and vbn bias branches to vctrl and multiplies it by
+the tuning gain, L = K^2 S_v / (2 f^2). It reads 143.0, 167.9 and 123.7 nV/sqrt(Hz) at 1 MHz and
+418.5, 313.3 and 475.4 MHz/V at tt, ss and ff. The ring's own jitter is not in it.
+
+The model error is the largest of nine comparison points per corner that the fit has not used. It
+is worst at code 7 and 1.2 V at tt (565.3 MHz on transistors, 560.7 MHz in the model) and at code
+0 and 0.8 V at ss and ff. Around the model the band search ends at code 6 at ss_1v62_m20c, where
+the transistors find code 5. Code 6 runs at 421.8 MHz there, which puts its count within one of the
+search threshold, so either code is a correct result. The model bench's search check accepts both
+and reports 0 failed checks at every corner.
+
+The code 7 limit of 625 MHz comes from the logic's timing. The fastest clock that the search can
+see must stay below the 1.60 ns clock of the band-search flow. That flow routes with no violation and
+keeps 0.162 ns of setup and 0.099 ns of hold slack over its slow and fast corners, and the
+logic's reset test sees no unknown output.
+
+## Supply pushing
+
+The pushing bench runs the band search at the corner's own supply and 1.0 V control. Once done is
+high the logic holds the code, and vdd steps through 1.62, 1.71, 1.80, 1.89 and 1.98 V with 5 ns
+edges, about 100 ns a level, while the divider keeps its own supply. The frequency of each level is
+taken over its last 40 ns, and the pushing figure is the least-squares slope of frequency against
+vdd. It ran with `signoff sim benches/datasheet.toml pushing --corner C --samples 0 -j 1` on
+commit 029f09d with the pushing bench added, and its extracted netlists match those of the
+sign-off run line for line. Each corner took 2.3 to 2.4 minutes. No row of the specification
+judges it, and `make datasheet` runs it again.
+
+| vdd | tt_1v80_27c, code 3 | ss_1v62_m20c, code 5 | ff_1v98_85c, code 2 |
+|---|---|---|---|
+| 1.62 V | 405.86 MHz | 406.93 MHz | 407.29 MHz |
+| 1.71 V | 410.45 MHz | 425.05 MHz | 408.65 MHz |
+| 1.80 V | 409.86 MHz | 437.64 MHz | 405.62 MHz |
+| 1.89 V | 405.03 MHz | 444.49 MHz | 399.25 MHz |
+| 1.98 V | 397.27 MHz | 445.64 MHz | 390.98 MHz |
+| slope | -25.1 MHz/V | +107.6 MHz/V | -46.7 MHz/V |
+
+The curves are not straight, so the slope is only a summary. At tt and ff the frequency peaks near
+1.71 V and falls at the top of the range, where the local slope reaches about -90 MHz/V. At
+ss_1v62_m20c the slope is +201 MHz/V between 1.62 and 1.71 V and flattens to +13 MHz/V at the top.
+For example, 10 mV of supply ripple at 1.62 V and ss moves the clock by about 2 MHz, as much as
+6 mV on vctrl at that corner's gain of 313 MHz/V.
+
+Each level was settled when measured. The two halves of every 40 ns window agree within 0.03%.
+At tt and ff the level at the corner's own supply comes after the larger steps, and it still
+matches the frequency of the search bench within 0.02 MHz.
+
+## Figures
+
+The figures are written by `doc/datasheet_plots.py` from the run folders named above, and each
+names its run and netlist in its footer. `make datasheet` writes them again from the run in
+`build/signoff/vco`, after the pushing runs and the noise split.
+
+![Tuning curves](figures/datasheet_tuning.png)
+
+The tuning curves show the fitted model of each corner for all eight codes from 0 V to vdd, with
+the transistor points of the model bench as markers. Below about 0.4 V the V-to-I converter
+carries almost no current and the DAC units alone drive the ring, so the curves are flat there.
+Outside 0.8 to 1.2 V the model is made of straight pieces through transistor runs at 0, 0.4, 0.6,
+1.4 and 1.6 V and vdd, which have no markers. The grey band is the control range in use and the
+orange band the 360 to 440 MHz that some code must cover.
+
+![Local gain](figures/datasheet_gain.png)
+
+The local gain is the frequency step of each 50 mV step of the sweep bench, in the band that the
+search found. It falls gently as the control rises, and the largest over the smallest is 1.26,
+1.31 and 1.10 at tt, ss and ff. It is flattest at ff_1v98_85c, where the ring's frequency is close
+to linear in its current.
+
+![Wake](figures/datasheet_wake.png)
+
+The first full period starts 16 to 29 ns after enable, and the ring runs fast for a few periods
+while the bias nodes settle. Every corner is within 1% of its settled frequency before 50 ns. At
+150 ns the remaining error (right) is at the level of the period-to-period scatter of the
+simulation.
+
+![Band search](figures/datasheet_search.png)
+
+The band search tries code 4, then 2 or 6, then one more code, and done rises at 1.2 us. The
+spikes to code 6 or 7 at a step last 16 to 73 ps, while the band bits change one after the other.
+At ff_1v98_85c the third trial, code 3, is too fast and the search goes back to code 2.
+
+![Phase noise](figures/datasheet_noise.png)
+
+The left panel is the estimate from .noise at each corner. The split on the right is a separate
+run of `doc/noise_split.py`, which takes the noise bench's deck from the run folder at
+tt_1v80_27c and runs plain ngspice on it with ngspice's per-device noise summary. The vbn diode of
+the mirror gives 46% of the noise power at vctrl and the vbref diode 37%, mostly flicker noise
+(93% and 72% of their own power), and the three DAC units of code 3 another 7%.
+
+![Supply pushing](figures/datasheet_pushing.png)
+
+The points are the settled frequency at each supply level and the lines the least-squares fit
+whose slope the table gives.
+
+![Power](figures/datasheet_power.png)
+
+Power at tt splits into the analog macro and the logic as kit cells after done. The power-down
+current is taken 4 to 5 us after pd rises with code 7 applied and ref_clk running. It is highest at
+ff_1v98_85c, where the stopped ring stages leak through their off lvt devices.
+
+## Area
+
+Each drawn block has a configuration of its own. Its `signoff run` requires zero DRC errors and an
+LVS match, and reports the area of the layout. The areas below are from those runs in the
+clean-clone CI run of commit e650294, whose layouts are the same as in commit 029f09d.
+
+| block | area, um^2 |
+|---|---|
+| vco_vi | 712.3 |
+| vco_dac | 311.0 |
+| vco_ring | 1466.0 |
+
+vco_mirror and vco_buf are not drawn yet, so the macro has no total area.
+
+![vco_vi layout](figures/layout_vco_vi.png)
+
+![vco_dac layout](figures/layout_vco_dac.png)
+
+![vco_ring layout](figures/layout_vco_ring.png)
+
+## Using the model
+
+`model/vco_model.sv` is the real-number model for chip simulations. It computes the frequency as
+F(a(vctrl) + band), with the current counted in DAC units, follows it through a first-order lag
+and integrates the phase. The lag also sets the wake after pd falls. Noise enters at the control
+input as one Gaussian sample per step.
+
+| port | direction | type | description |
+|---|---|---|---|
+| vctrl | in | real | control voltage, V |
+| band | in | logic [2:0] | band code |
+| pd | in | logic | 1 stops the clock high and resets the phase |
+| clk_out | out | logic | VCO clock |
+
+An unknown pd or band makes clk_out unknown.
+
+| parameter | default | description |
+|---|---|---|
+| PARAMS | "model/params/tt_1v80_27c.params" | parameter set, read at time zero |
+| STEP_NS | 0.005 | time step, ns |
+| NOISE | 1 | 0 turns the control noise off |
+| SEED | 1 | seed of the noise samples |
+
+`model/params/` holds one set for each corner (tt_1v80_27c.params, ss_1v62_m20c.params and
+ff_1v98_85c.params). `model/make_params.py` writes them from the model bench of a sign-off run. The
+plusarg `+vco_model_params=FILE` replaces PARAMS for every instance, so one build can run any
+corner. A missing, unknown or unreadable entry stops the simulation. For example:
+
+```
+iverilog -g2012 -o tb.vvp model/vco_model.sv rtl/vco_band_search.sv my_tb.sv
+vvp -n tb.vvp +vco_model_params=model/params/ss_1v62_m20c.params
+```
+
+The noise sample has an rms of noise_nv x sqrt(1 / (2 STEP_NS)), white up to half the step rate.
+With the default step and the 143 nV/sqrt(Hz) of tt_1v80_27c that is about 45 mV per step, so a
+large sample is normal. Set NOISE to 0 for a clean clock, and change SEED between runs that must
+draw different noise. A longer STEP_NS runs faster, but it quantises the edges to the step.
+
+## What these figures do not cover
+
+- vco_mirror and vco_buf have no layout, so every whole-circuit figure uses their schematics with
+  estimated wire loads.
+- The cascode headroom budget of the mirror and the ring is not met, and the self-checking bench
+  around the model was not built at commit 029f09d. `signoff/pending` has the figures.
+- The power bench, the mismatch samples and the second search run at tt_1v80_27c only.
+- The per-device noise split ran at tt_1v80_27c only.
+- Supply pushing is not part of the sign-off, and was run once at each corner with the code that
+  the search found. No mismatch samples were run for it.
