@@ -24,6 +24,9 @@ save v(vdd) i(vdd) v(clk_out)
 tran 1n 5.1u 0 5n
 
 * code 7 running before power-down
+* This only shows that the ring ran. Edges 5 to 15 fall inside the wake, where the ring first runs
+* fast (573.5 MHz at tt against 565.3 MHz settled in the model bench), and pd rises at 80 ns, before
+* code 7 at 1.2 V has settled within 1% at every corner.
 let half = v(vdd)[0] / 2
 meas tran edge_first when v(clk_out)=$&half rise=5
 meas tran edge_last when v(clk_out)=$&half rise=15

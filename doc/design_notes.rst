@@ -378,13 +378,69 @@ geometry, passes DRC and LVS, and makes the bit weigh 5.5 to 6.4 units (b2_weigh
 configuration: 1.38 to 1.60). In the fault run of ``signoff run signoff/vco.toml`` the model error
 is 9.3 to 13.5% over the three corners, and at tt the search still ends at code 3.
 
+**The lag is taken at one code.** The model's first-order lag comes from the wake of the search
+run, at code 4 and 1.0 V (7.2 ns at tt). Code 7 at 1.2 V wakes more slowly: with the pdcurrent deck
+measuring edges 10 to 18 after enable (31 to 65 ns after pd falls), it read 553.2, 480.4 and
+604.7 MHz at tt, ss and ff, about 2% below the settled 565.3, 488.6 and 618.3 MHz of the model
+bench, while edges 5 to 15 read 573.5 MHz at tt, above it. The model's wake is therefore exact only
+near the searched code at 1.0 V, which is where the search and the PLL start. The pdcurrent deck
+keeps its edges 5 to 15 and says that the figure only shows the ring running.
+
+Logic bench around the model
+----------------------------
+
+``benches/logic/run.py`` runs the band search around the model for the three corner sets and two
+sets that no band can serve, and the reset test. It takes 84 s, two sets at a time.
+
+**band_ovr lowered without pd left done over a partial code.** With band_ovr raised in the second
+window and lowered after the schedule, the divider had stopped and the band register kept a partial
+code, and after band_ovr fell band showed that code (2 at tt, 6 at ss) with done high and band_err
+low, until the next pd. A pulse of band_ovr inside the schedule let the divided domain resume from
+its frozen count, and the too-fast set then ended on code 2 with band_err low where it should end on
+code 0 with band_err high. done must never report a code that no whole search selected. band_ovr now
+holds the reference domain in reset and stops its clock, as pd does, so its fall starts a whole new
+search with done low. The logic testbench checks both cases against the behavioural clock, and the
+logic bench checks them around the model for every set.
+
+**The ss set did not match its own search code.** At ss_1v62_m20c code 6 runs at 421.8 MHz, 33.7
+counts in a window. The divider starts on the first VCO edge after a fixed reference edge, so the
+phase of the count hardly moves with the phase of the pd release, and the model kept code 6 in five
+searches of six where the transistors' one search rejected it. Both codes meet the frequency rows.
+The bench now requires the code found and the transistors' code to be among the codes that the
+model's frequencies allow, as the model bench's search check does.
+
+**Run time.** At the model's default step of 5 ps one set took 48 s. The logic bench runs the model
+at 10 ps, which still gives the fastest clock of these sets (811 MHz, code 7 of the too-fast set)
+about 60 steps a half period, and one set takes 24 s.
+
+**Picking the fastest corner by one code.** The script that derives the too-fast set first ranked
+the corners by the frequency of code 1, which put tt (355.8 MHz) ahead of ff (355.2 MHz). It now
+ranks them by the mean count over the eight codes, which picks ff.
+
+Datasheet runs
+--------------
+
+**Supply level read from the edge.** The first pushing measurement printed the levels as 1.709,
+1.889 and 1.979 V. A plateau can begin on the simulator's last point of a 5 ns supply edge, within
+the 1 mV plateau tolerance, and the level was taken from that point. Each level is now the mean
+supply over its measuring window.
+
+**Noise summary entries are densities.** ngspice's per-device noise summary gives every entry in
+V/sqrt(Hz), like the total. The split adds the squares of the device totals only, leaving out each
+device's partial entries, and fails unless they add up to the total within 1%.
+
+**Plain ngspice without the HSPICE compatibility.** signoff's start-up file sets
+``ngbehavior=hsa``, which a plain ngspice run does not read, so the multi-finger devices would carry
+about 14% more current. ``doc/noise_split.py`` writes its own start-up file with that mode and
+stops if the log does not report it.
+
 Flow of the band-search logic
 -----------------------------
 
 ``flow/run_flow.py`` takes the logic through the kit's stock ORFS flow on sky130hd and times the
 final database at the ss_100C_1v60 and ff_n40C_1v95 Liberty corners, one session each. The run of
-the script by itself gave 0 violations, 0.16 ns of setup slack (slow corner) and 0.10 ns of hold
-slack (fast corner) with clk_vco at 1.60 ns.
+the script by itself, with band_ovr restarting the search, gave 0 violations, 0.21 ns of setup
+slack (slow corner) and 0.10 ns of hold slack (fast corner) with clk_vco at 1.60 ns.
 
 **The flow did not find the RTL.** ORFS sets ``DESIGN_DIR`` only after it has read the design
 configuration, so paths built from it came out empty. ``flow/config.mk`` finds its own folder from

@@ -211,7 +211,7 @@ and vco_buf on the schematic.
        625 MHz at every corner. The flow script times each Liberty corner in its own session on
        the final database.
      - model bench: code 7 at 1.0 V runs at 501.8, 436.1 and 549.0 MHz at tt, ss and ff. flow
-       script: 0 violations, setup slack 0.16 ns (slow), hold slack 0.10 ns (fast).
+       script: 0 violations, setup slack 0.207 ns (slow), hold slack 0.100 ns (fast).
    * - R18
      - The logic bench runs with no corners, so its parameters can only come from a committed
        file, which can fall behind the circuit.
@@ -221,7 +221,9 @@ and vco_buf on the schematic.
        runs that span the slowest and fastest plans, made by ``model/make_params.py``.
      - model bench: 0 failures at tt, ss and ff; at ss the search around the model ends on code 6
        and the transistors' on code 5, both reachable from the model's frequencies (code 6 counts
-       33.7 against a threshold of 33).
+       33.7 against a threshold of 33). logic bench: 0 of 338 checks fail over the three corner
+       sets and a too-slow and a too-fast set made by ``model/make_logic_sets.py``; it found that
+       lowering band_ovr without pd left done high over a partial code, now fixed.
    * - R19
      - The block rows could not be measured alone or could not fail: the DAC has no supply of
        its own, seven equal units are always monotonic, and corner windows wide enough for the
@@ -242,22 +244,25 @@ Run times
 ---------
 
 The times below are the wall time of each run in the ``signoff run signoff/vco.toml`` that
-``.ci/run`` made in a clean clone on 8 cores, with the core drawn. They are read from the start
-and end times of each run's files in ``build/signoff/vco/spec``. The spec stage took 669 s, the
-faults 213 s, the three block configurations about a minute together, and the whole of
-``.ci/run`` 16 min 7 s. The longest single run is pdcurrent at ff_1v98_85c, 254 s. The power
-bench took 386 s in the run before, with its logic run after the analog runs; it now runs the two
-side by side.
+``.ci/run`` made of commit 41afff2 in a clean clone on 8 cores, with the core drawn and the model,
+the logic bench and the flow in place. They are read from the first and last file times of each
+run's folder in ``build/signoff/vco/spec``. The spec stage took 789 s, the faults 338 s (the
+model-moving fault reruns the model bench at the three corners), the three block configurations
+about a minute together, and the whole of ``.ci/run`` 1231 s (20 min 31 s). The longest single run
+is pdcurrent at tt_1v80_27c, 237 s, and the model bench stays within 187 s.
 
 ========================  ============  ============  ============
 bench                     tt_1v80_27c   ss_1v62_m20c  ff_1v98_85c
 ========================  ============  ============  ============
-search                    139 s         124 s         137 s
-sweep                     150 s         141 s         153 s
-sweep, 10 samples         136 to 157 s
-wake                      204 s         192 s         209 s
-power                     205 s
-pdcurrent                 242 s         236 s         254 s
-noise                     167 s         147 s         161 s
-research                  246 s
+search                    138 s         130 s         142 s
+sweep                     159 s         145 s         158 s
+sweep, 10 samples         146 to 161 s
+wake                      230 s         207 s         231 s
+power                     213 s
+pdcurrent                 237 s         208 s         214 s
+noise                     140 s         125 s         135 s
+research                  207 s
+model                     187 s         165 s         184 s
+logic (no corners)        88 s
+flow (no corners)         104 s
 ========================  ============  ============  ============

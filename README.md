@@ -29,8 +29,8 @@ Icarus, and runs as kit transistor cells in the power-down bench and in the logi
 power bench. The model rows come from the model bench, which fits the real-number model to the
 transistors at each corner and runs it in Icarus; the flow rows come from one run of the stock
 ORFS flow, timed at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5%
-derate. The verdict of `signoff/vco.toml` is SIGNOFF OPEN, with the open items in
-`signoff/pending`.
+derate. `signoff/vco.toml` ends SIGNOFF PASS. The project's own open items (the cascode headroom
+budget and the untested figures of the block benches) stay listed in `signoff/pending`.
 
 | figure | limit | aim | tt_1v80_27c | ss_1v62_m20c | ff_1v98_85c |
 |---|---|---|---|---|---|
@@ -48,12 +48,13 @@ derate. The verdict of `signoff/vco.toml` is SIGNOFF OPEN, with the open items i
 | duty cycle, % (`search.duty_pct`, stretch) | 45 to 55 | | 48.3 | 50.6 | 47.2 |
 | frequency after a second search at 1.62 V, MHz (`research.freq_mhz2`) | 360 to 440 | | 405.9 | | |
 | unknown outputs after reset, Icarus (`logic.reset_unknowns`) | 0 | | 0, run once with no corners | | |
+| failed checks of the band search around the model, five committed sets (`logic.failures`) | 0 | | 0, run once with no corners | | |
 | model against transistors, worst of nine points, % (`model.error_pct`) | at most 2 | 1 | 0.83 | 0.50 | 0.56 |
 | band search around the fitted model, failed checks (`model.logic_failures`) | 0 | | 0 | 0 | 0 |
 | code 7 at 1.0 V, fastest clock of a search, MHz (`model.freq_code7_mhz`) | below 625, the flow's clk_vco | | 501.8 | 436.1 | 549.0 |
 | flow: routing DRC and antenna violations (`flow.violations`) | 0 | | 0, run once with no corners | | |
-| flow: worst setup slack, ns (`flow.setup_slack_ns`) | at least 0 | positive | 0.162 (slow Liberty) | | |
-| flow: worst hold slack, ns (`flow.hold_slack_ns`) | at least 0 | positive | 0.099 (fast Liberty) | | |
+| flow: worst setup slack, ns (`flow.setup_slack_ns`) | at least 0 | positive | 0.207 (slow Liberty) | | |
+| flow: worst hold slack, ns (`flow.hold_slack_ns`) | at least 0 | positive | 0.100 (fast Liberty) | | |
 
 With ten fixed-seed mismatch samples at tt_1v80_27c, the frequency at 0.8 V is at most 321.6 MHz
 and the frequency at 1.2 V at least 469.6 MHz, so every sample keeps more than 15 MHz of margin at
@@ -142,7 +143,9 @@ that do not rise, stop the simulation. Inside 0.8 to 1.2 V the model meets the t
 the model_error row; outside it, a(v) runs straight between measured points of the code that the
 search selected at that corner, so other codes far from 1.0 V are less exact there. The model has
 no supply or temperature input (the sets carry the corners), its noise is white, and its lag acts
-on every change of frequency, band switching included.
+on every change of frequency, band switching included. The lag is fitted to the wake at code 4 and
+1.0 V; code 7 at 1.2 V wakes more slowly on the transistors (`doc/design_notes.rst`, Real-number
+model).
 
 Longer runs stay outside CI, and their results are committed:
 
@@ -151,6 +154,9 @@ Longer runs stay outside CI, and their results are committed:
   `doc/crossings_extracted.rst` (`CROSSINGS_NETLIST=schematic` runs the schematics instead).
   `doc/crossings.rst` discusses the results.
 - `make pictures` writes the layout pictures in `doc/figures/`.
+- `make datasheet` runs the supply-pushing bench at the three corners and the per-device noise
+  split, and writes the datasheet's plots from a finished `signoff run signoff/vco.toml` in
+  `build/signoff/vco` (it needs matplotlib, from pip). `doc/datasheet.md` is the datasheet.
 
 ### Tools
 
@@ -158,7 +164,7 @@ The project needs these tools on the path: ngspice 45 with XSPICE and d_cosim fo
 (`ivlng`), Icarus Verilog 13, Yosys with `read_slang`, Magic (for the layout scripts), Python 3
 with pytest, the SKY130 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` (the
 flow of the band-search logic, with OpenROAD and Yosys), and `signoff`, which runs Magic, Netgen and KLayout
-for DRC, LVS and extraction. `make pictures` needs the klayout module in `$PYTHON_EXE`. The project's sign-off is `signoff run`. Its last line is the verdict,
+for DRC, LVS and extraction. `make pictures` needs the klayout module in `$PYTHON_EXE`, and `make datasheet` matplotlib. The project's sign-off is `signoff run`. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
 `signoff/pending`.
 

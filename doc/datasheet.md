@@ -78,8 +78,8 @@ is clamped to vss, and the reference is gated off inside the logic.
 
 ## Results
 
-The figures come from the `signoff run signoff/vco.toml` of commit 029f09d in a clean clone
-(spec stage 1009 s, faults 376 s, verdict SIGNOFF OPEN with only logic_bench open). In every
+The figures come from the `signoff run signoff/vco.toml` that `.ci/run` made of commit 41afff2 in
+a clean clone (spec stage 789 s, faults 338 s, verdict SIGNOFF PASS). In every
 whole-circuit bench vco_vi, vco_dac and vco_ring are extracted from their layouts (capacitance
 only), and vco_mirror and vco_buf are schematics with estimated wire loads. We call this the
 *extracted core*. signoff labels these rows "met on the schematic", because two blocks have no
@@ -99,7 +99,7 @@ layout. The supply pushing comes from a separate run, described in its own secti
 | frequency error 150 ns after enable, % | at most 1 | 0.003 | 0.048 | 0.058 | extracted core | wake |
 | time to within 1% after enable, ns | | 38.5 | 45.1 | 28.7 | extracted core | wake |
 | power at 400 MHz, mW | at most 1.2 at tt | 0.941 | not run | not run | extracted core, logic as kit cells | power |
-| power-down current, uA | at most 2 | 0.023 | 0.017 | 0.529 | extracted core, logic as kit cells | pdcurrent |
+| power-down current, uA | at most 2 | 0.023 | 0.017 | 0.530 | extracted core, logic as kit cells | pdcurrent |
 | phase noise at 1 MHz, estimate from .noise, dBc/Hz (stretch) | at most -85 | -87.5 | -88.6 | -87.6 | extracted core | noise |
 | duty cycle at the divider input, % (stretch) | 45 to 55 | 48.3 | 50.6 | 47.2 | extracted core | search |
 | model error against the transistors, % | at most 2 | 0.83 | 0.50 | 0.56 | model against extracted core | model |
@@ -129,8 +129,9 @@ and reports 0 failed checks at every corner.
 
 The code 7 limit of 625 MHz comes from the logic's timing. The fastest clock that the search can
 see must stay below the 1.60 ns clock of the band-search flow. That flow routes with no violation and
-keeps 0.162 ns of setup and 0.099 ns of hold slack over its slow and fast corners, and the
-logic's reset test sees no unknown output.
+keeps 0.207 ns of setup and 0.100 ns of hold slack over its slow and fast corners, and the
+logic's reset test sees no unknown output. The logic bench runs the band search around the model
+for the three corner sets and two sets that no band can serve, 338 checks in all, and none fails.
 
 ## Supply pushing
 
@@ -220,7 +221,7 @@ ff_1v98_85c, where the stopped ring stages leak through their off lvt devices.
 
 Each drawn block has a configuration of its own. Its `signoff run` requires zero DRC errors and an
 LVS match, and reports the area of the layout. The areas below are from those runs in the
-clean-clone CI run of commit e650294, whose layouts are the same as in commit 029f09d.
+same `.ci/run` of commit 41afff2.
 
 | block | area, um^2 |
 |---|---|
@@ -278,8 +279,8 @@ draw different noise. A longer STEP_NS runs faster, but it quantises the edges t
 
 - vco_mirror and vco_buf have no layout, so every whole-circuit figure uses their schematics with
   estimated wire loads.
-- The cascode headroom budget of the mirror and the ring is not met, and the self-checking bench
-  around the model was not built at commit 029f09d. `signoff/pending` has the figures.
+- The cascode headroom budget of the mirror and the ring is not met. `signoff/pending` has the
+  figures.
 - The power bench, the mismatch samples and the second search run at tt_1v80_27c only.
 - The per-device noise split ran at tt_1v80_27c only.
 - Supply pushing is not part of the sign-off, and was run once at each corner with the code that
