@@ -231,7 +231,15 @@ def main():
                            ("fitted", [p for p in measured_sweep if p[1] in FIT_V]),
                            ("compared", [p for p in measured_sweep if p[1] in BETWEEN_V])):
         for point_code, vctrl, freq in measured:
-            points[f"code{point_code}_{vctrl:.3f}v"] = (point_code, vctrl, freq, kind)
+            name = f"code{point_code}_{vctrl:.3f}v"
+            # With code 0 or 7 searched, an end point would be a fit point too and drop out of the
+            # comparison unseen, so the bench stops instead.
+            if name in points and points[name][3] != kind:
+                raise BenchError(f"{name} is both a fit point and a comparison point (searched code {code})")
+            points[name] = (point_code, vctrl, freq, kind)
+    compared_count = sum(1 for point in points.values() if point[3] == "compared")
+    if compared_count != len(ENDS) + len(BETWEEN_V):
+        raise BenchError(f"{compared_count} comparison points, {len(ENDS) + len(BETWEEN_V)} expected")
     points_path = os.path.join(folder, "model_points.txt")
     with open(points_path, "w") as handle:
         for name, (point_code, vctrl, _, _) in points.items():

@@ -378,6 +378,12 @@ geometry, passes DRC and LVS, and makes the bit weigh 5.5 to 6.4 units (b2_weigh
 configuration: 1.38 to 1.60). In the fault run of ``signoff run signoff/vco.toml`` the model error
 is 9.3 to 13.5% over the three corners, and at tt the search still ends at code 3.
 
+**A comparison point could vanish.** The bench keys each point by code and control. With code 0
+or 7 searched, the end points of that code (0.8 and 1.2 V) are also fit points of the sweep, and the
+fit point replaced the comparison point, so the bench would have compared seven points and said
+nothing. No sign-off corner searches code 0 or 7, but the crossings sf_1v80_27c and ss_1v62_85c do.
+The bench now stops when a point is both, and when it has other than nine comparison points.
+
 **The lag is taken at one code.** The model's first-order lag comes from the wake of the search
 run, at code 4 and 1.0 V (7.2 ns at tt). Code 7 at 1.2 V wakes more slowly: with the pdcurrent deck
 measuring edges 10 to 18 after enable (31 to 65 ns after pd falls), it read 553.2, 480.4 and
