@@ -5,8 +5,13 @@ VCO supply pushing with the searched band held
 .include benches/logic_cosim.spice
 
 * supply and pins
-* The search runs at the corner's supply. After done the logic holds the code, and vdd steps
-* through the supply range with 5 ns edges, about 100 ns a level. vload stays at {vdd}.
+* The search runs at the corner's supply and done rises by about 1.23 us. After done the logic
+* holds the code, and vdd steps through the supply range with 5 ns edges, about 100 ns a level.
+* vload stays at {vdd}. benches/vcomeas.py reads each level over its last 40 ns, which starts 55 ns
+* after the level's edge; after a step the frequency of each period is within its 0.05% scatter
+* in about 20 ns (tt_1v80_27c and ss_1v62_m20c). The largest local slope is taken between levels
+* 90 mV apart, where 0.01% (0.04 MHz) at each end moves it by about 1 MHz/V, so the levels keep
+* their 100 ns.
 vdd vdd 0 pwl(0 {vdd} 1260n {vdd} 1265n 1.62 1380n 1.62 1385n 1.71 1480n 1.71 1485n 1.8
 + 1580n 1.8 1585n 1.89 1680n 1.89 1685n 1.98)
 vsrc vsrc 0 1.0

@@ -380,9 +380,38 @@ def level_name(volts):
     return f"{volts:.2f}".replace(".", "v")
 
 
-def pushing_figures(table, least=50e-9, window=40e-9):
+PUSHING_LEVELS = (1.62, 1.71, 1.80, 1.89, 1.98)
+
+
+def local_slopes(levels, freq):
+    """Slope of each step between neighbouring points, in rising supply order, as (low, high, slope)
+    triples; levels in V, freq in MHz, slopes in MHz/V."""
+    if len(levels) != len(freq):
+        raise MeasureError("supply and frequency lists differ in length")
+    if len(levels) < 2:
+        raise MeasureError("fewer than two points")
+    if not all(math.isfinite(value) for value in list(levels) + list(freq)):
+        raise MeasureError("a point is not finite")
+    points = sorted(zip(levels, freq))
+    steps = []
+    for (v0, f0), (v1, f1) in zip(points, points[1:]):
+        if not v1 > v0:
+            raise MeasureError(f"two points at {v0} V")
+        steps.append((v0, v1, (f1 - f0) / (v1 - v0)))
+    return steps
+
+
+def largest_local_slope(levels, freq):
+    """The step of largest |df/dv| as (low, high, signed slope); the first of equal ones."""
+    steps = local_slopes(levels, freq)
+    return max(steps, key=lambda step: abs(step[2]))
+
+
+def pushing_figures(table, least=50e-9, window=40e-9, settle=30e-9, expected=PUSHING_LEVELS, tolerance=0.005):
     """Frequency at each supply level held after done, over the last `window` of the level's last
-    hold, and the least-squares slope of frequency against supply."""
+    hold, the least-squares slope of frequency against supply, and the largest local slope between
+    neighbouring levels. A hold counts only if its window starts at least `settle` after both the
+    hold's start and done. The counted levels must be `expected`, each within `tolerance`."""
     time = column(table, "time")
     supply_v = column(table, "v(vdd)")
     clk = column(table, "v(clk_out)")
@@ -393,11 +422,13 @@ def pushing_figures(table, least=50e-9, window=40e-9):
     # plateau can begin on the last point of a supply edge.
     holds = {}
     for begin, end, _ in plateaus(time, supply_v, least):
-        if end - max(begin, done) >= window:
+        if end - window - max(begin, done) >= settle:
             level = mean(time, supply_v, end - window, end)
             holds[round(level, 3)] = (level, end)
-    if len(holds) < 3:
-        raise MeasureError(f"{len(holds)} supply levels held after done, at least 3 needed")
+    found = sorted(level for level, _ in holds.values())
+    if len(found) != len(expected) or any(abs(a - b) > tolerance for a, b in zip(found, sorted(expected))):
+        raise MeasureError("supply levels held long enough after done: " + ", ".join(f"{v:.3f}" for v in found)
+                           + " V; expected " + ", ".join(f"{v:.2f}" for v in sorted(expected)) + " V")
 
     levels, freq, codes, drift, lines = [], [], [], [], []
     for level, end in sorted(holds.values()):
@@ -416,9 +447,15 @@ def pushing_figures(table, least=50e-9, window=40e-9):
     names = [f"freq_{level_name(level)}_mhz" for level in levels]
     if len(set(names)) != len(names):
         raise MeasureError("two supply levels round to the same name")
+    steps = local_slopes(levels, freq)
+    lines += [f"step {low:.3f} to {high:.3f} V  slope {slope:+.1f} MHz/V" for low, high, slope in steps]
+    low, high, largest = largest_local_slope(levels, freq)
 
     figures = dict(zip(names, freq))
     figures["pushing_mhz_per_v"] = least_squares_slope(levels, freq)
+    figures["max_local_mhz_per_v"] = abs(largest)
+    figures["max_local_signed_mhz_per_v"] = largest
+    figures["max_local_low_v"] = low
     figures["drift_pct"] = max(drift)
     figures["code"] = codes[0]
     figures["points"] = len(levels)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of doc/datasheet.md, drawn from the run folders of a sign-off run and the pushing runs."""
+"""Figures of doc/datasheet.md, drawn from the run folders of a sign-off run."""
 
 import argparse
 import csv
@@ -224,24 +224,25 @@ def wrap(label, width=44):
     return label[:cut] + "\n" + label[cut + 1:]
 
 
-def pushing(folders, run_name, out):
+def pushing(run, run_name, out):
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        if corner not in folders:
-            raise PlotError(f"no pushing folder for {corner}")
-        data = vcomeas.read_table(need(os.path.join(folders[corner], "spec", "pushing", corner, "pushing.dat")))
-        figures, _ = vcomeas.pushing_figures(data)
+        figures, _ = vcomeas.pushing_figures(table(run, "pushing", corner))
         named = sorted((float(f"{match[1]}.{match[2]}"), figures[name]) for name in figures
                        if (match := re.fullmatch(r"freq_(\d)v(\d\d)_mhz", name)))
         levels, freq = [v for v, _ in named], [f for _, f in named]
         slope = figures["pushing_mhz_per_v"]
+        local = figures["max_local_signed_mhz_per_v"]
+        low = figures["max_local_low_v"]
         mean_v, mean_f = sum(levels) / len(levels), sum(freq) / len(freq)
-        axis.plot(levels, freq, "o", color=COLOURS[corner])
+        axis.plot(levels, freq, "o:", color=COLOURS[corner], linewidth=0.6)
         axis.plot(levels, [mean_f + slope * (v - mean_v) for v in levels], "-", color=COLOURS[corner],
-                  linewidth=0.8, label=f"{corner}, code {int(figures['code'])}: {slope:.0f} MHz/V")
+                  linewidth=0.8, label=f"{corner}, code {int(figures['code'])}: {slope:+.0f} MHz/V, largest step "
+                                       f"{local:+.0f} MHz/V from {low:.2f} V")
     axis.set_xlabel("vdd, V")
     axis.set_ylabel("frequency at 1.0 V control, MHz")
-    axis.set_title("Supply pushing with the searched code held (pushing bench)", fontsize=10)
+    axis.set_title("Supply pushing with the searched code held (pushing bench): points and least-squares lines",
+                   fontsize=10)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
     footer(figure, run_name, f"{EXTRACTED}. Search at the corner's supply, then vdd stepped, "
@@ -292,9 +293,6 @@ def main(argv):
     parser = argparse.ArgumentParser(description="Figures of doc/datasheet.md.")
     parser.add_argument("run", help="folder of a signoff run of signoff/vco.toml, e.g. build/signoff/vco")
     parser.add_argument("run_name", help="short name of that run, printed on every figure")
-    parser.add_argument("--pushing", nargs=3, required=True, metavar="FOLDER",
-                        help="the --out folders of the pushing runs, in the order tt, ss, ff")
-    parser.add_argument("--pushing-name", required=True, help="short name of the pushing runs")
     parser.add_argument("--split", required=True, help="output folder of doc/noise_split.py")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "figures"))
     args = parser.parse_args(argv[1:])
@@ -307,7 +305,7 @@ def main(argv):
     wake(args.run, args.run_name, args.out)
     search(args.run, args.run_name, args.out)
     noise(args.run, args.run_name, args.split, args.out)
-    pushing(dict(zip(CORNERS, args.pushing)), args.pushing_name, args.out)
+    pushing(args.run, args.run_name, args.out)
     power(args.run, args.run_name, args.out)
     return 0
 

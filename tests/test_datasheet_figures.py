@@ -98,7 +98,9 @@ def test_pushing_known_answer(tmp_path):
     assert figures["code"] == 5
     assert figures["points"] == 5
     assert figures["drift_pct"] < 0.01
-    assert len(lines) == 5
+    assert len([line for line in lines if line.startswith("supply ")]) == 5
+    assert len([line for line in lines if line.startswith("step ")]) == 4
+    assert figures["max_local_mhz_per_v"] == pytest.approx(30.0, rel=0.05)
 
 
 def test_pushing_sign_and_step_order(tmp_path):
@@ -134,7 +136,8 @@ def test_pushing_levels_from_the_window_not_the_edge(tmp_path):
         index = min(range(len(time)), key=lambda n: abs(time[n] - edge_end))
         supply[index] = level - 0.0008
     _, lines = vcomeas.pushing_figures(read(tmp_path, columns))
-    assert [line.split()[1] for line in lines] == ["1.620", "1.710", "1.800", "1.890", "1.980"]
+    assert [line.split()[1] for line in lines if line.startswith("supply ")] == ["1.620", "1.710", "1.800", "1.890",
+                                                                                 "1.980"]
 
 
 @pytest.mark.parametrize("unsettled", [0, 4])
@@ -180,6 +183,171 @@ def test_pushing_needs_done_and_its_columns(tmp_path):
 
 def test_pushing_main_fails_on_a_missing_table(tmp_path):
     assert vcomeas.main(["vcomeas.py", "pushing", str(tmp_path / "missing.dat")]) == 1
+
+
+# largest local slope of supply pushing
+
+def test_local_slopes_known_answer():
+    levels = [1.62, 1.71, 1.80, 1.89, 1.98]
+    freq = [400.0, 418.0, 419.8, 421.6, 423.4]
+    steps = vcomeas.local_slopes(levels, freq)
+    assert [(low, high) for low, high, _ in steps] == [(1.62, 1.71), (1.71, 1.80), (1.80, 1.89), (1.89, 1.98)]
+    assert [slope for _, _, slope in steps] == pytest.approx([200.0, 20.0, 20.0, 20.0], rel=1e-9)
+    # the points may come in any order
+    assert vcomeas.local_slopes(levels[::-1], freq[::-1]) == steps
+    assert vcomeas.largest_local_slope(levels, freq) == pytest.approx((1.62, 1.71, 200.0), rel=1e-9)
+
+
+def test_largest_local_slope_by_magnitude():
+    levels = [1.62, 1.71, 1.80, 1.89, 1.98]
+    freq = [400.0, 403.6, 407.2, 393.7, 397.3]       # +40, +40, -150, +40 MHz/V
+    assert vcomeas.largest_local_slope(levels, freq) == pytest.approx((1.80, 1.89, -150.0), rel=1e-9)
+
+
+@pytest.mark.parametrize("levels, freq", [([1.62, 1.71], [400.0]), ([1.8], [400.0]),
+                                          ([1.62, 1.71, 1.71], [400.0, 401.0, 402.0]),
+                                          ([1.62, 1.71, 1.80], [400.0, float("nan"), 402.0])])
+def test_local_slopes_reject_bad_points(levels, freq):
+    with pytest.raises(vcomeas.MeasureError):
+        vcomeas.local_slopes(levels, freq)
+
+
+def kinked(base, steep, low):
+    """Frequency law, in Hz, of `base` MHz/V everywhere but between low and low + 90 mV, where it
+    is `steep` MHz/V."""
+    def law(v):
+        return (400 + base * (v - 1.8) + (steep - base) * min(max(v - low, 0.0), 0.09)) * 1e6
+    return law
+
+
+def law_slope(law):
+    """Least-squares slope of the law through the five levels, in MHz/V."""
+    return vcomeas.least_squares_slope(LEVELS, [law(v) / 1e6 for v in LEVELS])
+
+
+@pytest.mark.parametrize("low", [1.62, 1.89])
+@pytest.mark.parametrize("order", [1, -1])
+def test_pushing_largest_local_slope_first_or_last(tmp_path, low, order):
+    # 20 MHz/V everywhere but one 90 mV step at 150 MHz/V, at the bottom or the top of the range,
+    # with the supply stepped up or down
+    law = kinked(20.0, 150.0, low)
+    figures, lines = vcomeas.pushing_figures(read(tmp_path, pushing_table(law, LEVELS[::order])))
+    assert figures["max_local_mhz_per_v"] == pytest.approx(150.0, rel=0.01)
+    assert figures["max_local_signed_mhz_per_v"] == pytest.approx(150.0, rel=0.01)
+    assert figures["max_local_low_v"] == pytest.approx(low, abs=1e-3)
+    assert figures["pushing_mhz_per_v"] == pytest.approx(law_slope(law), rel=0.01)
+    steps = [float(line.split()[-2]) for line in lines if line.startswith("step ")]
+    assert len(steps) == 4
+    assert steps == pytest.approx([150.0 if abs(a - low) < 1e-3 else 20.0 for a in LEVELS[:-1]], abs=1.5)
+
+
+def test_pushing_largest_local_slope_is_a_negative_one(tmp_path):
+    # +40 MHz/V everywhere but -150 MHz/V from 1.71 to 1.80 V: the largest signed step is +40, the
+    # largest in magnitude -150
+    law = kinked(40.0, -150.0, 1.71)
+    figures, _ = vcomeas.pushing_figures(read(tmp_path, pushing_table(law, LEVELS)))
+    assert figures["max_local_mhz_per_v"] == pytest.approx(150.0, rel=0.01)
+    assert figures["max_local_signed_mhz_per_v"] == pytest.approx(-150.0, rel=0.01)
+    assert figures["max_local_low_v"] == pytest.approx(1.71, abs=1e-3)
+    assert figures["pushing_mhz_per_v"] == pytest.approx(law_slope(law), rel=0.02)
+
+
+def test_pushing_local_slope_scale(tmp_path):
+    # Each step is 90 mV: a slope taken over two steps or half a step would be off by a factor of 2.
+    # Doubling the steep step doubles the figure.
+    single, _ = vcomeas.pushing_figures(read(tmp_path, pushing_table(kinked(20.0, 150.0, 1.80), LEVELS)))
+    double, _ = vcomeas.pushing_figures(read(tmp_path, pushing_table(kinked(20.0, 300.0, 1.80), LEVELS), "b.dat"))
+    assert single["max_local_mhz_per_v"] == pytest.approx(150.0, rel=0.01)
+    assert double["max_local_mhz_per_v"] == pytest.approx(300.0, rel=0.01)
+    assert double["max_local_mhz_per_v"] / single["max_local_mhz_per_v"] == pytest.approx(2.0, rel=0.01)
+    # the frequency step itself: 150 MHz/V over 90 mV is 13.5 MHz
+    assert single["freq_1v89_mhz"] - single["freq_1v80_mhz"] == pytest.approx(13.5, abs=0.1)
+
+
+@pytest.mark.parametrize("levels", [[1.62, 1.71, 1.89, 1.98],               # 1.80 V missing
+                                    [1.62, 1.71, 1.80, 1.89],               # 1.98 V missing
+                                    [1.62, 1.71, 1.75, 1.89, 1.98],         # a level off the grid
+                                    [1.62, 1.71, 1.80, 1.85, 1.89, 1.98]])  # one level too many
+def test_pushing_needs_every_level(tmp_path, levels):
+    table = read(tmp_path, pushing_table(kinked(20.0, 150.0, 1.62), levels))
+    with pytest.raises(vcomeas.MeasureError, match="supply levels"):
+        vcomeas.pushing_figures(table)
+
+
+@pytest.mark.parametrize("hold, counted", [(60e-9, False), (80e-9, True)])
+def test_pushing_needs_a_settled_window(tmp_path, hold, counted):
+    # With 5 ns edges a 60 ns level leaves its 40 ns window 15 ns after the edge, which is too soon;
+    # an 80 ns level leaves it 35 ns.
+    table = read(tmp_path, pushing_table(kinked(20.0, 150.0, 1.62), LEVELS, hold=hold))
+    if counted:
+        figures, _ = vcomeas.pushing_figures(table)
+        assert figures["max_local_mhz_per_v"] == pytest.approx(150.0, rel=0.01)
+    else:
+        with pytest.raises(vcomeas.MeasureError, match="supply levels"):
+            vcomeas.pushing_figures(table)
+
+
+def test_pushing_fails_on_a_run_cut_short(tmp_path):
+    columns = pushing_table(kinked(20.0, 150.0, 1.62), LEVELS)
+    keep = sum(1 for t in columns["time"] if t <= 1.26e-6 + 4 * 100e-9 + 30e-9)
+    table = read(tmp_path, {name: values[:keep] for name, values in columns.items()})
+    with pytest.raises(vcomeas.MeasureError, match="supply levels"):
+        vcomeas.pushing_figures(table)
+
+
+def test_pushing_fails_when_the_clock_stops(tmp_path):
+    columns = pushing_table(kinked(20.0, 150.0, 1.62), LEVELS)
+    stopped = 1.26e-6 + 2 * 100e-9 + 50e-9
+    columns["v(clk_out)"] = [0.0 if t > stopped else v for t, v in zip(columns["time"], columns["v(clk_out)"])]
+    with pytest.raises(vcomeas.MeasureError, match="rising edges"):
+        vcomeas.pushing_figures(read(tmp_path, columns))
+
+
+@pytest.mark.parametrize("name", ["v(vdd)", "v(clk_out)", "v(done)", "v(band0)"])
+def test_pushing_main_fails_on_a_missing_column(tmp_path, capsys, name):
+    columns = pushing_table(kinked(20.0, 150.0, 1.62), LEVELS)
+    del columns[name]
+    path = write_table(tmp_path / "pushing.dat", columns)
+    assert vcomeas.main(["vcomeas.py", "pushing", str(path)]) == 1
+    out = capsys.readouterr()
+    assert "max_local_mhz_per_v" not in out.out
+    assert f"no column {name}" in out.err
+
+
+@pytest.mark.parametrize("garble", ["text", "fields", "nan"])
+def test_pushing_main_fails_on_garbled_numbers(tmp_path, capsys, garble):
+    path = write_table(tmp_path / "pushing.dat", pushing_table(kinked(20.0, 150.0, 1.62), LEVELS))
+    lines = open(path).read().splitlines()
+    fields = lines[len(lines) // 2].split()
+    if garble == "text":
+        fields[2] = "1.2x"
+    elif garble == "fields":
+        fields = fields[:-1]
+    else:
+        fields[1] = "nan"
+    lines[len(lines) // 2] = " ".join(fields)
+    open(path, "w").write("\n".join(lines) + "\n")
+    assert vcomeas.main(["vcomeas.py", "pushing", str(path)]) == 1
+    assert "max_local_mhz_per_v" not in capsys.readouterr().out
+
+
+def test_pushing_main_fails_with_no_done(tmp_path, capsys):
+    columns = pushing_table(kinked(20.0, 150.0, 1.62), LEVELS)
+    columns["v(done)"] = [0.0] * len(columns["time"])
+    path = write_table(tmp_path / "pushing.dat", columns)
+    assert vcomeas.main(["vcomeas.py", "pushing", str(path)]) == 1
+    assert "max_local_mhz_per_v" not in capsys.readouterr().out
+
+
+def test_pushing_main_prints_the_figures(tmp_path, capsys):
+    # what signoff reads from the post script's output: name = number lines
+    path = write_table(tmp_path / "pushing.dat", pushing_table(kinked(20.0, -150.0, 1.89), LEVELS))
+    assert vcomeas.main(["vcomeas.py", "pushing", str(path)]) == 0
+    printed = vcomeas.read_printed_text(capsys.readouterr().out)
+    assert printed["max_local_mhz_per_v"] == pytest.approx(150.0, rel=0.01)
+    assert printed["max_local_signed_mhz_per_v"] == pytest.approx(-150.0, rel=0.01)
+    assert printed["pushing_mhz_per_v"] == pytest.approx(law_slope(kinked(20.0, -150.0, 1.89)), rel=0.02)
+    assert printed["points"] == 5
 
 
 # traces
