@@ -149,8 +149,9 @@ model).
 
 Longer runs stay outside CI, and their results are committed:
 
-- `make crossings` runs the block benches and the whole-circuit search, sweep and wake at seven
-  crossings of process, supply, temperature and passives beyond the sign-off corners, and writes
+- `make crossings` runs the block benches and the whole-circuit search, sweep and wake at the 22
+  crossings of process, supply, temperature and passives beyond the sign-off corners, with ten
+  mismatch samples of the sweep at those named in `CROSSINGS_SAMPLED`, and writes
   `doc/crossings_extracted.rst` (`CROSSINGS_NETLIST=schematic` runs the schematics instead).
   `doc/crossings.rst` discusses the results.
 - `make pictures` writes the layout pictures in `doc/figures/`.
