@@ -246,6 +246,65 @@ open. The attempts so far, all with the ring block bench at 135 uA:
    previous build, and it adds a small loop from vbp through vbpc back to vbp that no row covers,
    so only the half copy was kept. Meeting the budget needs the drawn ring resized.
 
+Ring and mirror at 1.62 V
+-------------------------
+
+A redesign of the ring and the mirror for the headroom budget at code 7 and 1.2 V, at 1.62 V,
+both temperature ends and every process, was carried as far as an extracted band plan and then set
+aside: the ring and mirror of the previous build stand, and both headroom rows stay open. The
+figures below come from one-off runs that are not kept in the project: a copy of the second
+chain of ``benches/blocks/ring.sp`` (V-to-I and DAC at code 7 and 1.2 V control) with variant
+netlists, through ``signoff sim --schematic`` at the 14 crossings of 1.62 V with -20 and 85 C
+(ss and ff with passives high and low, sf, fs and tt), and a three-chain copy of the sweep
+(codes 0, 4 and 7 at 0.8, 1.0 and 1.2 V) with the ring extracted. "Worst" is the least
+V_DS - V_DSAT over the mirror device and cascode, their half copies, and the ring's PMOS starver,
+PMOS cascode and NMOS starver.
+
+The ring and mirror as they stand reach -399 mV at worst (the ring's lvt PMOS cascode at
+ss_rclow_1v62_85c) and -178 to -399 mV at every one of the 14 crossings: at the current of code 7
+and 1.2 V the lvt cascode at L=0.35 and the lvt starver at L=0.5 need more than the hot lvt
+V_SG gives them.
+
+1. A new stage: regular-threshold PMOS starver at L=0.15 (W=195), switch W=12 and cascode W=20
+   at the output, NMOS starver W=24 L=0.5, no enable device in the stack; the mirror a 1:1.86
+   replica at the same densities, its cascode gate from the old resistor string from vdd
+   (13 units and a pfet diode on a vbref copy). The ring was redrawn at these sizes (DRC and
+   LVS clean, node wires 12.2 to 13.1 fF). Worst -76 mV (the mirror cascode at
+   ff_rchigh_1v62_85c, with vbpc at 0.25 V, hot) and -0.2 mV on the ring starver at
+   ss_rclow_1v62_m20c (vbpc at 0.10 V, cold). The string's drop, (vdd - V_GS) 13 R / R_ref,
+   grows when hot, where the stack needs it to shrink, and cold its sink leaves saturation.
+   With vbpc swept as an ideal source per crossing, no value gave 50 mV on every device at 12
+   of the 14 crossings: the ring starver and the mirror cascode pull vbpc opposite ways, and hot
+   at ff the mirror device's V_SG (0.63 V) is less than the two V_DSAT of the stack plus the
+   switch's drop and 100 mV.
+2. Switch W=20 and cascode W=40 in the ring (and the mirror's replicas): with an ideal vbpc
+   every crossing kept 88 mV or more, but the frequency at code 7 and 1.2 V fell by 37%
+   (862 to 542 MHz at ff_1v62_85c, 604 to 380 MHz at ss_1v62_85c), so the ring would need 1.6
+   times the current for the same band, beyond the power row. With the bias of item 4, switch 16
+   and cascode 30 cost 22% of the frequency and left 14 mV at worst, switch 12 and cascode 30
+   cost 17% and left 15 mV, and switch 16 with cascode 20 cost 8% and left 19 mV.
+3. The ring cascode's body tied to its source (a well of its own in each stage): 18% faster at
+   equal current, and no margin gained, because an L=0.15 starver turns extra V_DS into current
+   rather than margin.
+4. vbpc a resistor drop below vbp (13 units carrying a vbref unit), which follows the mirror
+   device's threshold, with the mirror's switch and cascode at twice the ring's density: worst
+   0 mV (ring starver, ss_rclow_1v62_85c), 17 mV (ss_rclow_1v62_m20c) and 20 mV (mirror cascode,
+   ff_rchigh_1v62_85c); 12 and 14 units give -11 and -13 mV. A triode replica (a pfet in triode
+   above a diode at the cascode's density, fed by a copy of the vbn current) moved the wrong way
+   with temperature and was still 400 to 600 mV from settled 120 ns after enable at -20 C.
+
+The redesigned ring could not be given a band plan. With the ring extracted, at a mirror ratio of
+2.05 and a band offset of minus four units, code 0 at ff_1v98_85c runs 291.7, 485.6 and
+610.1 MHz at 0.8, 1.0 and 1.2 V, while code 7 at ss_1v62_m20c runs 297.0, 389.2 and 470.3 MHz.
+At equal ring current the ring at ff_1v98_85c is 1.7 times as fast as at ss_1v62_m20c, and the
+reference and DAC currents, (vdd - V_GS) / R, are 1.85 times as large, so for 400 MHz at ff the
+whole band current is smaller than the V-to-I's swing over 0.8 to 1.2 V, and the band stalls at
+0.8 V. A search over the mirror ratio (0.8 to 3.4) and the offset (plus four to minus nine units)
+with the two runs' frequency-against-current curves found no pair that covers both sign-off
+extremes with a gain ratio under 1.6 and no stalled band: the best misses by 9 MHz. The fix
+needs a reference whose current falls at fast process, such as V_GS / R; vco_vi is drawn and
+extracted and was not changed here.
+
 Band plan and tuning gain with the drawn ring
 ---------------------------------------------
 

@@ -21,7 +21,8 @@ BASE = {
     "nfet_kp": 100e-6, "nfet_vt": 0.4, "pfet_kp": 10e-6, "pfet_vt": 0.4,
     "vi_i0": 60e-6, "vi_g": 147.5e-6, "vi_a": 0.0, "vi_tau": 5e-9, "vi_enable_wired": 1,
     "vi_vbref": 0.55, "vi_vbref_slope": 0.25e6, "vi_iref": 20e-6,
-    "mirror_drop": 0.8, "mirror_vx": 1.3, "mirror_vbpc": 0.75, "mirror_ohms": 1e4,
+    "mirror_drop": 0.8, "mirror_vx": 1.3, "mirror_vbpc": 0.75, "mirror_vxq": 1.22, "mirror_vcq": 0.91,
+    "mirror_ohms": 1e4,
     "dac_r0": 1.0, "dac_r1": 1.0, "dac_r2": 1.0, "dac_leak": 0.0,
     "ring_f": 400e6, "ring_i": 216e-6, "ring_start": 3e-9, "ring_settle": 40e-9,
     "ring_wake_f": 440e6, "ring_wake_i": 300e-6,
@@ -156,7 +157,7 @@ def test_dac_ratio_unsolved_circuit_prints_nothing(tmp_path):
 
 # ring.sp
 
-RING = ["vco_mirror.spice", "vco_ring_biased.spice", "vco_buf.spice"]
+RING = ["vco_vi.spice", "vco_dac.spice", "vco_mirror.spice", "vco_ring_biased.spice", "vco_buf.spice"]
 RING_CURRENTS = [80e-6, 110e-6, 135e-6, 160e-6]
 
 
@@ -225,23 +226,75 @@ def test_ring_figures(tmp_path, fmax, f110):
     assert number(printed, "wake_ns") == pytest.approx(expected["wake_ns"], abs=0.1)
 
 
-def test_ring_headroom(tmp_path):
-    # The stand-in swings each margin by 50 mV in step with n3, so the edge it is read on shows.
-    printed = run_deck(tmp_path, "ring.sp", RING)
-    swing = BASE["ring_hr_swing"]
-    mirror = (VDD - BASE["mirror_vx"]) - (BASE["mirror_drop"] - BASE["pfet_vt"])
-    cascode = (BASE["mirror_vx"] - (VDD - BASE["mirror_drop"])) - (BASE["mirror_vx"] - BASE["mirror_vbpc"] - BASE["pfet_vt"])
-    assert number(printed, "hr_mirror_mv") == pytest.approx(mirror * 1e3, abs=0.5)
-    assert number(printed, "hr_cascode_mv") == pytest.approx(cascode * 1e3, abs=0.5)
-    assert number(printed, "hr_pstarver_mv") == pytest.approx((BASE["ring_hr_ps"] + swing) * 1e3, abs=0.5)
-    assert number(printed, "hr_pcascode_mv") == pytest.approx((BASE["ring_hr_pc"] + swing) * 1e3, abs=0.5)
-    assert number(printed, "hr_nstarver_mv") == pytest.approx((BASE["ring_hr_ns"] - swing) * 1e3, abs=0.5)
+def code7_expected(params):
+    """Current into vbp at code 7 and 1.2 V, and the biased ring's frequency on it."""
+    unit = 0.5 * params["nfet_kp"] * 4 * max(params["vi_vbref"] - params["nfet_vt"], 0) ** 2
+    control = 1.2 - 1.0
+    current = (params["vi_i0"] + params["vi_g"] * control + params["vi_a"] * control ** 2
+               + unit * (params["dac_r0"] + 2 * params["dac_r1"] + 4 * params["dac_r2"]) + params["dac_leak"])
+    return current / (current / params["ring_fmax"] + params["ring_b"]), current
+
+
+# The DAC unit is a sizeable share of the current, and the bit weights differ, so code 3 or 6
+# instead of 7 shows. vbref is held still for a fixed unit.
+@pytest.mark.parametrize("overrides", [
+    dict(vi_i0=60e-6, vi_g=147.5e-6, vi_a=3e-3, vi_vbref=0.65, dac_r0=0.97, dac_r1=1.02, dac_r2=0.995,
+         dac_leak=50e-9, ring_fmax=900e6, ring_b=110e-6 * (1 / 400e6 - 1 / 900e6)),
+    dict(vi_i0=40e-6, vi_g=100e-6, vi_a=0.0, vi_vbref=0.6, dac_r0=1.02, dac_r1=0.995, dac_r2=0.97,
+         ring_fmax=-2000e6, ring_b=110e-6 * (1 / 350e6 + 1 / 2000e6)),
+])
+def test_ring_code7(tmp_path, overrides):
+    params = dict(BASE, vi_vbref_slope=0.0, **overrides)
+    printed = run_deck(tmp_path, "ring.sp", RING, vi_vbref_slope=0.0, **overrides)
+    freq, current = code7_expected(params)
+    assert number(printed, "i_code7_ua") == pytest.approx(current * 1e6, rel=1e-3)
+    assert number(printed, "f_code7_mhz") == pytest.approx(freq / 1e6, rel=2e-4)
+
+
+def headroom_expected(params):
+    """V_DS - V_DSAT in mV of the seven probed devices at the bias points of the stand-ins."""
+    drop, vt, swing = params["mirror_drop"], params["pfet_vt"], params["ring_hr_swing"]
+    vx, vxq, vbpc = params["mirror_vx"], params["mirror_vxq"], params["mirror_vbpc"]
+    volts = {
+        "hr_mirror_mv": (VDD - vx) - (drop - vt),
+        "hr_cascode_mv": (vx - (VDD - drop)) - (vx - vbpc - vt),
+        "hr_qmirror_mv": (VDD - vxq) - (drop - vt),
+        "hr_qcascode_mv": (vxq - params["mirror_vcq"]) - (vxq - vbpc - vt),
+        "hr_pstarver_mv": params["ring_hr_ps"] + swing,
+        "hr_pcascode_mv": params["ring_hr_pc"] + swing,
+        "hr_nstarver_mv": params["ring_hr_ns"] - swing,
+    }
+    return {name: value * 1e3 for name, value in volts.items()}
+
+
+# The ring stand-in swings each margin by 50 mV in step with n3, so a device read on the wrong
+# edge is 100 mV off. The least figure sits first, last and twice in between.
+@pytest.mark.parametrize("least, overrides", [
+    ("hr_mirror_mv", dict(mirror_vx=1.33, ring_hr_ps=0.073, ring_hr_pc=0.16, ring_hr_ns=0.18)),
+    ("hr_qcascode_mv", dict(mirror_vx=1.28, mirror_vxq=1.3, mirror_vcq=1.25, ring_hr_pc=-0.07)),
+    ("hr_pcascode_mv", dict()),
+    ("hr_nstarver_mv", dict(ring_hr_pc=0.0, ring_hr_ns=0.03)),
+])
+def test_ring_headroom(tmp_path, least, overrides):
+    expected = headroom_expected(dict(BASE, **overrides))
+    assert min(expected, key=expected.get) == least
+    values = sorted(expected.values())
+    assert min(b - a for a, b in zip(values, values[1:])) > 5
+
+    printed = run_deck(tmp_path, "ring.sp", RING, **overrides)
+    for name, value in expected.items():
+        assert number(printed, name) == pytest.approx(value, abs=0.5), name
+    assert number(printed, "hr_min_mv") == pytest.approx(expected[least], abs=0.5)
 
 
 @pytest.fixture(scope="module")
 def stopped_ring(tmp_path_factory):
-    return run_deck(tmp_path_factory.mktemp("stopped"), "ring.sp",
-                    ["vco_mirror.spice", "vco_ring_stopped.spice", "vco_buf.spice"])
+    printed = run_deck(tmp_path_factory.mktemp("stopped"), "ring.sp",
+                       ["vco_vi.spice", "vco_dac.spice", "vco_mirror.spice", "vco_ring_stopped.spice",
+                        "vco_buf.spice"])
+    # the deck must still reach its print lines
+    number(printed, "pd_leak_ua")
+    return printed
 
 
 def test_ring_stopped_prints_no_frequency(stopped_ring):
@@ -256,11 +309,66 @@ def test_ring_stopped_prints_no_wake(stopped_ring):
     assert unprinted(stopped_ring, "wake_ns"), f"wake_ns = {stopped_ring.get('wake_ns')}"
 
 
-@pytest.mark.xfail(strict=True, reason="ring.sp prints 0, 1000, 2000, 3000 and 4000 mV of headroom when "
-                   "n3 has no 20th edge, because headroom keeps the 0 to 4 that vector(5) filled it with")
+HEADROOM = ("hr_mirror_mv", "hr_cascode_mv", "hr_qmirror_mv", "hr_qcascode_mv", "hr_pstarver_mv",
+            "hr_pcascode_mv", "hr_nstarver_mv", "hr_min_mv")
+
+
+@pytest.mark.xfail(strict=True, reason="ring.sp prints the seven headroom figures as 0 to 6000 mV and "
+                   "hr_min_mv = 0 when n3 has no 10th edge after 150 ns, because headroom keeps the "
+                   "0 to 6 that vector(8) filled it with")
 def test_ring_stopped_prints_no_headroom(stopped_ring):
-    for name in ("hr_mirror_mv", "hr_cascode_mv", "hr_pstarver_mv", "hr_pcascode_mv", "hr_nstarver_mv"):
+    for name in HEADROOM:
         assert unprinted(stopped_ring, name), f"{name} = {stopped_ring.get(name)}"
+
+
+CODE7_REASON = ("ring.sp prints f_code7_mhz = 0 and i_code7_ua = 1000000 when clk2 has no edge after "
+                "150 ns, because code7 keeps the 0 and 1 that vector(2) filled it with")
+
+
+@pytest.mark.xfail(strict=True, reason=CODE7_REASON)
+def test_ring_stopped_prints_no_code7(stopped_ring):
+    for name in ("f_code7_mhz", "i_code7_ua"):
+        assert unprinted(stopped_ring, name), f"{name} = {stopped_ring.get(name)}"
+
+
+@pytest.fixture(scope="module")
+def dead_vi(tmp_path_factory):
+    printed = run_deck(tmp_path_factory.mktemp("dead_vi"), "ring.sp",
+                       ["vco_vi_dead.spice", "vco_dac.spice", "vco_mirror.spice", "vco_ring_biased.spice",
+                        "vco_buf.spice"])
+    # the first chain runs on its own bias and is unaffected
+    number(printed, "f110_mhz")
+    return printed
+
+
+@pytest.mark.xfail(strict=True, reason=CODE7_REASON)
+def test_ring_dead_vi_prints_no_code7(dead_vi):
+    for name in ("f_code7_mhz", "i_code7_ua"):
+        assert unprinted(dead_vi, name), f"{name} = {dead_vi.get(name)}"
+
+
+@pytest.fixture(scope="module")
+def ring_without_cascode(tmp_path_factory):
+    # The biased stand-in with xpc3 taken out, written next to the run.
+    folder = tmp_path_factory.mktemp("no_cascode")
+    with open(os.path.join(STANDINS, "vco_ring_biased.spice")) as handle:
+        lines = handle.read().splitlines()
+    kept = [line for line in lines if not line.startswith("xpc3 ")]
+    assert len(kept) == len(lines) - 1
+    standin = folder / "vco_ring_no_cascode.spice"
+    standin.write_text("\n".join(kept) + "\n")
+    printed = run_deck(folder, "ring.sp", ["vco_vi.spice", "vco_dac.spice", "vco_mirror.spice", str(standin),
+                                           "vco_buf.spice"])
+    number(printed, "hr_pstarver_mv")
+    return printed
+
+
+@pytest.mark.xfail(strict=True, reason="ring.sp prints hr_pcascode_mv = 5000 for a ring without xpc3, "
+                   "because headroom keeps the 5 that vector(8) filled it with, and hr_min_mv is then "
+                   "the least of the other six")
+def test_ring_missing_device_prints_no_headroom(ring_without_cascode):
+    for name in ("hr_pcascode_mv", "hr_min_mv"):
+        assert unprinted(ring_without_cascode, name), f"{name} = {ring_without_cascode.get(name)}"
 
 
 # ring_cap.sp
@@ -273,7 +381,7 @@ def test_ring_cap(tmp_path, freq, current):
     # The stand-in runs 10% fast on more current for its first 40 ns, which the window must skip,
     # and its ripple averages out only over whole periods. The buffer's supply must not count.
     printed = run_deck(tmp_path, "ring_cap.sp", RING_CAP, ring_f=freq, ring_i=current)
-    bias = 0.5 * BASE["pfet_kp"] * 80 * (BASE["mirror_drop"] - BASE["pfet_vt"]) ** 2
+    bias = 0.5 * BASE["pfet_kp"] * (40 / 0.5) * (BASE["mirror_drop"] - BASE["pfet_vt"]) ** 2
     assert number(printed, "freq_mhz") == pytest.approx(freq / 1e6, rel=1e-4)
     assert number(printed, "iring_ua") == pytest.approx(current * 1e6, rel=1e-3)
     assert number(printed, "ibias_ua") == pytest.approx(bias * 1e6, rel=1e-4)

@@ -1,11 +1,17 @@
 VCO mirror, ring and buffer block bench
 * Run it through signoff sim. Its HSPICE compatibility mode gives an nf=8 device the current of
-* eight fingers, while plain ngspice gives it about 14% more (f(110 uA) reads 417 against 393 MHz).
+* eight fingers, while plain ngspice gives it about 14% more.
+* The first chain runs on an ideal bias current for the ring's law and wake. The second takes its
+* current from the V-to-I converter and the DAC at code 7 and 1.2 V control, the largest current in
+* use at the corner, for the headroom figures.
 
 .param vdd=1.8
 .param iin=110u
 .param ton=5n
+.param ton2=1
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include cells/vco_vi.spice
+.include cells/vco_dac.spice
 .include cells/vco_mirror.spice
 .include cells/vco_ring.spice
 .include cells/vco_buf.spice
@@ -39,6 +45,28 @@ xff1 clk 0 0 0 vddl vddl q1 sky130_fd_sc_hd__dfxtp_1
 xff2 clk 0 0 0 vddl vddl q2 sky130_fd_sc_hd__dfxtp_1
 cwclk clk 0 20f
 
+* second chain, held in power-down until ton2
+vsup2 vdd2 0 {vdd}
+ven2 en2_drive 0 pwl(0 0 {ton2} 0 {ton2+200p} {vdd})
+ren2 en2_drive en2 100
+venb2 enb2_drive 0 pwl(0 {vdd} {ton2} {vdd} {ton2+200p} 0)
+renb2 enb2_drive enb2 100
+vctrl2 ctrl2_drive 0 1.2
+rctrl2 ctrl2_drive vctrl2 1k
+vcode code_drive 0 {vdd}
+rb0 code_drive b0 100
+rb1 code_drive b1 100
+rb2 code_drive b2 100
+vinput vbp2 input2 0
+xvi2 vdd2 0 vctrl2 en2 enb2 input2 vbref2 vco_vi
+xdac2 0 vbref2 b0 b1 b2 input2 vco_dac
+xmir2 vdd2 0 vbref2 vbp2 vbpc2 vbn2 en2 enb2 vco_mirror
+xring2 vdd2 0 vbp2 vbpc2 vbn2 en2 ring2 vco_ring
+xbuf2 vdd2 0 ring2 en2 clk2 vco_buf
+xff3 clk2 0 0 0 vddl vddl q3 sky130_fd_sc_hd__dfxtp_1
+xff4 clk2 0 0 0 vddl vddl q4 sky130_fd_sc_hd__dfxtp_1
+cwclk2 clk2 0 20f
+
 .control
 set num_threads=1
 
@@ -52,7 +80,8 @@ let freqs = vector(4)
 let supply110 = 0
 let duty110 = 0
 let edges = vector(71)
-let headroom = vector(5)
+let headroom = vector(8)
+let code7 = vector(2)
 let leak = 0
 let index = 0
 let count = 0
@@ -66,12 +95,7 @@ while index < 4
   alterparam iin = $&value
   reset
   * reset drops the save list, so it is given again for every run
-  save v(clk) v(vdd) i(vsup) v(xring.n3)
-  save @m.xmir.xm.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xmir.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xmir.xc.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xmir.xc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xring.xps3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xring.xps3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xring.xpc3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xring.xpc3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xring.xns3.msky130_fd_pr__nfet_01v8[vds] @m.xring.xns3.msky130_fd_pr__nfet_01v8[vdsat]
+  save v(clk) v(vdd) i(vsup)
   tran 20p 230n
   let half = v(vdd)[0] / 2
   unlet tstart tstop
@@ -84,27 +108,6 @@ while index < 4
     meas tran tfall when v(clk)=$&half fall=1 td=$&tstart
     let supply110 = -isup - value
     let duty110 = (tfall - tstart) * freqs[index]
-  end
-  if index = 2
-    * headroom at 135 uA, the mirror averaged, each ring device at mid-edge of n3 while it conducts
-    let margin1 = abs(@m.xmir.xm.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xmir.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    let margin2 = abs(@m.xmir.xc.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xmir.xc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    let margin3 = abs(@m.xring.xps3.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xring.xps3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    let margin4 = abs(@m.xring.xpc3.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xring.xpc3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    let margin5 = abs(@m.xring.xns3.msky130_fd_pr__nfet_01v8[vds]) - @m.xring.xns3.msky130_fd_pr__nfet_01v8[vdsat]
-    unlet trise tfall3 hm hc hps hpc hns
-    meas tran trise when v(xring.n3)=$&half rise=20
-    meas tran tfall3 when v(xring.n3)=$&half fall=20
-    meas tran hm find margin1 at=$&trise
-    meas tran hc find margin2 at=$&trise
-    meas tran hps find margin3 at=$&trise
-    meas tran hpc find margin4 at=$&trise
-    meas tran hns find margin5 at=$&tfall3
-    let headroom[0] = hm
-    let headroom[1] = hc
-    let headroom[2] = hps
-    let headroom[3] = hpc
-    let headroom[4] = hns
   end
   let index = index + 1
 end
@@ -127,6 +130,51 @@ while index < 71
   let edges[index] = tedge
   let index = index + 1
 end
+
+* headroom at code 7 and 1.2 V control, second chain only
+* The PMOS devices are read at the mid-edge of a rising n3, the NMOS starver at a falling one,
+* each while it conducts; the mirror devices sit at their DC point.
+alterparam ton = 1
+alterparam ton2 = 5e-9
+reset
+save v(clk2) v(vdd2) i(vinput) v(xring2.n3)
+save @m.xmir2.xm.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xmir2.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xmir2.xc.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xmir2.xc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xmir2.xmq.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xmir2.xmq.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xmir2.xcq.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xmir2.xcq.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xring2.xps3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xring2.xps3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xring2.xpc3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xring2.xpc3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xring2.xns3.msky130_fd_pr__nfet_01v8[vds] @m.xring2.xns3.msky130_fd_pr__nfet_01v8[vdsat]
+tran 20p 230n
+let half = v(vdd2)[0] / 2
+let margin0 = abs(@m.xmir2.xm.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xmir2.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let margin1 = abs(@m.xmir2.xc.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xmir2.xc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let margin2 = abs(@m.xmir2.xmq.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xmir2.xmq.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let margin3 = abs(@m.xmir2.xcq.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xmir2.xcq.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let margin4 = abs(@m.xring2.xps3.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xring2.xps3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let margin5 = abs(@m.xring2.xpc3.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xring2.xpc3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let margin6 = abs(@m.xring2.xns3.msky130_fd_pr__nfet_01v8[vds]) - @m.xring2.xns3.msky130_fd_pr__nfet_01v8[vdsat]
+* edges from 150 ns, where the whole circuit's wake row has the bias within 1%
+unlet tstart tstop trise tfall3 iinput
+meas tran tstart when v(clk2)=$&half rise=1 td=150n
+meas tran tstop when v(clk2)=$&half rise=21 td=150n
+meas tran iinput avg i(vinput) from=$&tstart to=$&tstop
+meas tran trise when v(xring2.n3)=$&half rise=10 td=150n
+meas tran tfall3 when v(xring2.n3)=$&half fall=10 td=150n
+let code7[0] = 20 / (tstop - tstart)
+let code7[1] = iinput
+let index = 0
+while index < 7
+  unlet hr
+  if index < 6
+    meas tran hr find margin$&index at=$&trise
+  else
+    meas tran hr find margin$&index at=$&tfall3
+  end
+  let headroom[index] = hr
+  let index = index + 1
+end
+let headroom[7] = vecmin(headroom[0,6])
 setplot const
 
 * wake time, last period more than 1% from the settled one
@@ -171,13 +219,19 @@ let supply110_ua = supply110 * 1e6
 let duty_pct = duty110 * 100
 let wake_ns = wake * 1e9
 let pd_leak_ua = leak * 1e6
+let f_code7_mhz = code7[0] / 1e6
+let i_code7_ua = code7[1] * 1e6
 let hr_mirror_mv = 1e3 * headroom[0]
 let hr_cascode_mv = 1e3 * headroom[1]
-let hr_pstarver_mv = 1e3 * headroom[2]
-let hr_pcascode_mv = 1e3 * headroom[3]
-let hr_nstarver_mv = 1e3 * headroom[4]
+let hr_qmirror_mv = 1e3 * headroom[2]
+let hr_qcascode_mv = 1e3 * headroom[3]
+let hr_pstarver_mv = 1e3 * headroom[4]
+let hr_pcascode_mv = 1e3 * headroom[5]
+let hr_nstarver_mv = 1e3 * headroom[6]
+let hr_min_mv = 1e3 * headroom[7]
 print f80_mhz f110_mhz f135_mhz f160_mhz fmax_mhz gain110_mhz_per_ua ring_gain_ratio supply110_ua duty_pct
-print wake_ns pd_leak_ua hr_mirror_mv hr_cascode_mv hr_pstarver_mv hr_pcascode_mv hr_nstarver_mv
+print wake_ns pd_leak_ua f_code7_mhz i_code7_ua
+print hr_mirror_mv hr_cascode_mv hr_qmirror_mv hr_qcascode_mv hr_pstarver_mv hr_pcascode_mv hr_nstarver_mv hr_min_mv
 .endc
 
 .end
