@@ -51,6 +51,8 @@ CROSSINGS := ss_1v62_85c ss_1v98_m20c ss_1v98_85c \
 	fs_1v62_m20c fs_1v62_85c fs_1v98_m20c fs_1v98_85c
 CROSSINGS_SAMPLED ?=
 CROSSINGS_SAMPLES := 10
+# signoff sim workers for the samples of one crossing, each sample in its own run folder
+CROSSINGS_SAMPLE_JOBS ?= 1
 CROSSINGS_NETLIST ?= extracted
 CROSSINGS_BLOCKS := ring vi_dac
 CROSSINGS_BENCHES := search sweep wake
@@ -110,7 +112,7 @@ $(CROSSINGS_DIR)/%.samples.log: build
 	$(call crossings_start,$*) > $@
 	echo "crossings samples $(CROSSINGS_SAMPLES)" >> $@
 	echo "crossings run sweep" >> $@
-	signoff sim benches/crossings.toml sweep --corner $* --samples $(CROSSINGS_SAMPLES) -j 1 \
+	signoff sim benches/crossings.toml sweep --corner $* --samples $(CROSSINGS_SAMPLES) -j $(CROSSINGS_SAMPLE_JOBS) \
 		--out $(CROSSINGS_DIR)/$*/samples $(CROSSINGS_SCHEMATIC) >> $@ 2>&1; echo "crossings exit $$?" >> $@
 	if [ -f $(CROSSINGS_DIR)/$*/samples/spec/values.csv ]; then \
 		sed "1d; s/^/crossings value /" $(CROSSINGS_DIR)/$*/samples/spec/values.csv; \

@@ -331,6 +331,44 @@ of two units, where the search ended at 422 MHz (search and sweep benches, extra
 corners). The vi_gain window of the V-to-I configuration moved with it to 155 to 210 uA/V
 around the extracted 165, 181 and 200 uA/V.
 
+Landing window and band_err limits
+----------------------------------
+
+The search keeps a trial when its count, f(1.0 V) x 80 ns, is at most THRESHOLD, and the count of
+a given frequency reads its floor or one more, so a trial at or above (THRESHOLD + 1) x 12.5 MHz
+is always dropped and one below THRESHOLD x 12.5 MHz always kept. The search therefore ends with
+f(1.0 V) between (THRESHOLD x 12.5 MHz - s) and (THRESHOLD + 1) x 12.5 MHz, where s is the band
+step there (15 to 19 MHz at ss, 25 to 29 MHz at tt and 32 to 37 MHz at ff in the model's committed
+parameter sets): a window 30 to 50 MHz wide.
+
+The selected band keeps 15 MHz at both ends when f(1.0 V) lies between 455 MHz - U and
+345 MHz + L, where L = f(1.0) - f(0.8) and U = f(1.2) - f(1.0) are its lower and upper half-spans.
+Read from the extracted grid of ``doc/crossings_extracted.rst`` and the three sign-off corners,
+that interval is 390 to 456 MHz wide at the fast crossings and 9 to 15 MHz wide at the hot slow
+ones (401.0 to 410.2 MHz at ff_rchigh_1v62_85c, 401.4 to 415.1 MHz at ss_rclow_1v62_85c, 397.2 to
+412.5 MHz at ss_1v62_m20c), and empty at ss_1v62_85c (413.8 to 395.3 MHz, span 91.5 MHz) and
+fs_1v62_85c (410.9 to 401.1 MHz, span 100.2 MHz). No threshold puts a window 30 MHz wide inside
+a 10 MHz interval, so the threshold centres the window on the narrow intervals instead: with
+THRESHOLD = 33 (top 425 MHz) a band landing at the top keeps 0.2 MHz at 0.8 V at
+ff_rchigh_1v62_85c and one at the bottom, with a step of about 17.5 MHz there, keeps 9 MHz at
+1.2 V; with 32 (top 412.5 MHz) the bottom
+misses 440 MHz by 3.5 MHz, and with 34 the top misses 360 MHz by 12 MHz. THRESHOLD stays 33. The
+span that landing anywhere in the window needs, 80 MHz plus the step plus 30 MHz (about 127 MHz
+at ss, more at ff), is not reached at ss_1v62_85c (91.5 MHz), fs_1v62_85c (100.2 MHz),
+ff_rchigh_1v62_85c (119.2 MHz), ss_rclow_1v62_85c (123.8 MHz) and ss_1v62_m20c (125.3 MHz) with
+the ring and mirror as they stand; the redesign of "Ring and mirror at 1.62 V" was to raise it.
+
+band_err now flags the counts at which the measured half-spans lose coverage. At code 7 the
+smallest upper half-span is 41.2 MHz (ss_1v62_85c; 44.1 MHz at fs_1v62_85c), so code 7 misses
+440 MHz at 1.2 V below 398.8 MHz at 1.0 V, a count of 31 or less: ERR_LOW is 32 (it was 29, which
+let a part with code 7 at 362.5 to 398.8 MHz end with band_err low). At code 0 the smallest lower
+half-span is 97.3 MHz (sf_1v62_m20c), so code 0 misses 360 MHz at 0.8 V above 457 MHz at 1.0 V;
+with the step to code 1 of at least 29 MHz, code 1 then counts 39 or more: ERR_HIGH is 38 (it
+was 40). A count read one high moves each flag by 12.5 MHz, inside the one count of phase that
+the search has anyway. fs_1v62_85c, whose code 7 keeps 0.1 MHz at 1.2 V with a count of 31, is
+flagged. The logic testbench, the logic bench, the model bench's search and the logic sets
+(``model/make_logic_sets.py``) use the same limits.
+
 Drawn blocks
 ------------
 

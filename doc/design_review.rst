@@ -240,6 +240,91 @@ and vco_buf on the schematic.
        leaves the G window at every corner and is flagged by LVS too, unit_contacts (one b2 unit
        with contacts over a fifth of its width) passes DRC and LVS and fails b2_weight.
 
+Findings on the ring at 1.62 V
+------------------------------
+
+The second review of the first build ran the design at crossings of the specification's ranges beyond the sign-off corners. Figures are from the extracted core unless marked schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and figure
+   * - R20
+     - At 1.62 V and 85 C the gain compressed to a ratio of 1.613 at one crossing (limit 1.6), because the ring's PMOS cascodes were 313 to 513 mV into triode at the mid-edge and the hot lvt mirror device's V_SG is below its V_DSAT and its cascode's.
+     - high
+     - The headroom budget is now read at code 7 and 1.2 V control, the largest current in use. A redesign of the stage and mirror for it (regular-threshold starvers at L=0.15, wider cascodes, a cascode bias that follows vbp) reached 0 mV at worst at 1.62 V but left no band plan that covers both sign-off extremes, and was set aside (doc/design_notes.rst, Ring and mirror at 1.62 V). The headroom rows stay in signoff/pending.
+     - make crossings, extracted whole circuit: gain ratio at most 1.594 (ss_rclow_1v62_85c) and 1.523 (fs_1v62_85c) over the 22 crossings. ring bench at code 7 and 1.2 V, schematic: worst -399.3 mV (ring PMOS cascode, ss_rclow_1v62_85c); -177.1 mV at ss_1v62_m20c.
+   * - R21
+     - Coverage rested on where the search lands: a window one step wide below 425 MHz, and at ss_1v62_85c a span of 91.5 MHz left 0.79 and 0.96 MHz after mismatch; band_err flagged code 7 only below a count of 29.
+     - high
+     - THRESHOLD stays 33, which centres the landing window on the narrowest coverage intervals measured on the grid; band_err moves to the counts where the measured half-spans lose coverage, ERR_LOW 32 and ERR_HIGH 38 (doc/design_notes.rst, Landing window and band_err limits). Ten mismatch samples at ss_1v62_m20c in CI (rows cover_low_mismatch_ss and cover_high_mismatch_ss, 10 MHz to spare) and at the three weakest crossings in make crossings. The span itself stays short at five corners (signoff/pending, span_slow_end).
+     - logic testbench 162 checks and logic bench 0 failures with the new limits. make crossings, extracted: margins at 0.8 and 1.2 V of 20.1 and 0.1 MHz at fs_1v62_85c, 7.1 and 4.4 MHz at ss_1v62_85c, nominal; after mismatch see doc/crossings_extracted.rst.
+   * - R22
+     - The band current copies (vdd - V_GS)/R_ref, so at ss_1v62_m20c a held code moves by +201 MHz/V between 1.62 and 1.71 V.
+     - medium
+     - The pushing bench runs in the sign-off at the three corners and prints the largest local slope over 90 mV steps, with a stretch row of 100 MHz/V. The supply dependence itself is not changed; the stored-code table is not built yet.
+     - pushing bench, extracted core: largest local slope 86.2, 201.3 and 91.9 MHz/V at tt, ss and ff (stretch row missed at ss).
+   * - R23
+     - The mismatch samples ran at tt only, where the margins are largest.
+     - medium
+     - Ten samples at ss_1v62_m20c as project rows in CI, and ten at each of the three weakest crossings in make crossings, with the margins after mismatch quoted per corner.
+     - signoff run signoff/vco.toml: rows cover_low_mismatch_ss and cover_high_mismatch_ss (figures in the README's results); make crossings: doc/crossings_extracted.rst.
+
+Review of the ring and mirror change
+------------------------------------
+
+A reviewer that had no part in the change, given only the specification and the revised plan, worked concrete cases through the new stage and bias at 1.62 V, both temperature ends and every process corner. The plan it read (a regular-threshold L=0.15 stage, a mirror ratio of 1.22 and no band offset) was carried further and then set aside, so each finding says what became of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and figure
+   * - C1
+     - The vbpc bias of the reviewed plan (13 resistor units from vdd on a vbref copy, and a pfet diode) drops (13/18)(vdd - V_GS,ref), 0.62 to 0.69 V at 1.62 V, not 0.35 V; its sink is out of saturation in 9 of 14 cases and vbpc ripples by 31 to 110 mV.
+     - high
+     - Confirmed on the redesign (vbpc at 0.08 to 0.28 V). The redesign's bias became a resistor drop below vbp, which follows the mirror device; the redesign was then set aside, and the kept mirror's long lvt diode has the same fault (pending rows).
+     - one-off headroom runs at the 14 crossings of 1.62 V, schematic (doc/design_notes.rst, Ring and mirror at 1.62 V, items 1 and 4).
+   * - C2
+     - The mirror cascode of the plan is in triode when hot: -173 mV at 1.62 V and 85 C, -208 to -450 mV at 1.98 V and 85 C.
+     - high
+     - As C1. With the bias below vbp the redesign kept 20 mV at worst on the mirror cascode at 1.62 V (ff_rchigh_1v62_85c); 1.98 V was not run on it. The kept mirror's cascode is listed (headroom_mirror_cascode).
+     - ring bench at code 7 and 1.2 V: kept mirror cascode -298.5 mV at ff_1v98_85c, down to -361.3 mV at the crossings (fs_1v98_85c).
+   * - C3
+     - The ring-to-input ratio drifts with current through DIBL of the L=0.15 mirror device at low V_SD (2.74 at 40 uA to 1.62 at 230 uA at ff_h, 1.98 V, 85 C).
+     - high
+     - Confirmed: on the redesign a mirror switch of twice the width cut the ring current by about 12%, and a body-tied ring cascode raised the frequency by 18% at the same input. The kept ring and mirror devices are at L=0.5, which the finding asks for; the redesign was set aside.
+     - one-off runs (doc/design_notes.rst, Ring and mirror at 1.62 V, items 3 and 4).
+   * - C4
+     - The ring cascode of the plan is in triode at 1.98 V and 85 C (-42 to +21 mV).
+     - medium
+     - Not fixed: the kept ring's PMOS cascode is further into triode at every corner (pending headroom_ring).
+     - ring bench: -351.8 mV at ff_1v98_85c, -64.8 to -399.3 mV at the crossings.
+   * - C5
+     - No single mirror ratio covers both supply and process ends once the ring's wiring is counted.
+     - high
+     - Confirmed on the extracted redesign: with ratios 0.8 to 3.4 and band offsets of plus four to minus nine units, no plan covers ss_1v62_m20c and ff_1v98_85c with a gain ratio under 1.6 and no band stalling at 0.8 V (best 9 MHz short). This is why the redesign was set aside; the fix needs a reference current that falls at fast process.
+     - three-chain sweep copy with the ring extracted at eight corners (doc/design_notes.rst, Ring and mirror at 1.62 V).
+   * - C6
+     - The reference chain conducts vdd / R_ref in power-down, about 20 uA.
+     - high
+     - Already fixed in the design: vco_vi has a pfet switch (xrsw, off in power-down) at the top of its 18-unit reference chain; the plan reviewed did not show it.
+     - pdcurrent, extracted core: 0.023, 0.017 and 0.530 uA at tt, ss and ff (README results).
+   * - C7
+     - The landing window is one step plus one count wide, because the count reads its floor or one more.
+     - medium
+     - The threshold and band_err limits are set with that count included (doc/design_notes.rst, Landing window and band_err limits).
+     - logic testbench and logic bench with THRESHOLD 33, ERR_LOW 32, ERR_HIGH 38: 0 failures.
+
 Run times
 ---------
 

@@ -8,10 +8,12 @@
 
 `timescale 1ns / 1ps
 
+// THRESHOLD and the band_err limits follow from the extracted sweep's half-spans at the crossings
+// (doc/design_notes.rst, Landing window and band_err limits).
 module vco_band_search #(
     parameter int unsigned THRESHOLD  = 33,
-    parameter int unsigned ERR_LOW    = 29,
-    parameter int unsigned ERR_HIGH   = 40,
+    parameter int unsigned ERR_LOW    = 32,
+    parameter int unsigned ERR_HIGH   = 38,
     parameter int unsigned COUNT_BITS = 7
 ) (
     input  logic       clk_vco,

@@ -29,8 +29,9 @@ Icarus, and runs as kit transistor cells in the power-down bench and in the logi
 power bench. The model rows come from the model bench, which fits the real-number model to the
 transistors at each corner and runs it in Icarus; the flow rows come from one run of the stock
 ORFS flow, timed at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5%
-derate. `signoff/vco.toml` ends SIGNOFF PASS. The project's own open items (the cascode headroom
-budget and the untested figures of the block benches) stay listed in `signoff/pending`.
+derate. `signoff/vco.toml` ends SIGNOFF PASS. The project's own open items (the headroom budget
+of the ring and mirror at code 7 and 1.2 V, the band's span at the hot crossings of 1.62 V, and the
+untested figures of the block benches) stay listed in `signoff/pending`.
 
 | figure | limit | aim | tt_1v80_27c | ss_1v62_m20c | ff_1v98_85c |
 |---|---|---|---|---|---|
@@ -77,9 +78,15 @@ PASS.
 | vco_dac | bit current over weight times a unit copy, b0 / b1 / b2 (`dac_ratio.b*_ratio`) | 0.990 to 1.003 | 0.995 / 0.995 / 0.994 | 0.996 / 0.995 / 0.995 | 0.995 / 0.995 / 0.994 | 311 (16.3 x 19.1 um) |
 | vco_ring | C_eff = I / (f x vdd), fF (`ring_cap.ceff_ff`) | 200 to 425 | 287.5 | 222.9 | 387.3 | 1466 (43.1 x 34.1 um) |
 
-The band search ends inside the DAC's range at every crossing of the specification's ranges that
-`make crossings` runs, with the core extracted; `doc/crossings.rst` has the codes and figures.
-Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`.
+`make crossings` ran the 22 crossings of the specification's ranges beyond the sign-off corners
+with the core extracted, outside CI, and ten mismatch samples of the sweep at the three crossings
+with the least margin. No crossing misses a locked row nominally: the search ends within 384.3 to
+420.0 MHz at 1.0 V, the selected band covers 360 to 440 MHz, and the gain ratio is at most 1.594
+(ss_rclow_1v62_85c). The hot crossings of 1.62 V keep the least: 0.1 MHz above 440 MHz at 1.2 V
+at fs_1v62_85c and 4.4 MHz at ss_1v62_85c, where the band's span is 100.2 and 91.5 MHz; after
+mismatch ss_1v62_85c keeps 0.8 and 1.0 MHz at the two ends. `doc/crossings.rst` has the matrix and
+the worst sample at each sampled crossing. Rows that are not met yet, and parts that are not built
+yet, are listed in `signoff/pending`.
 
 ![vco_ring layout](doc/figures/layout_vco_ring.png)
 
@@ -102,7 +109,7 @@ and the ring starts from a defined stopped state set by en.
 | ref_clk | in | 50 MHz reference for the band search, gated off inside while pd = 1 or band_ovr = 1 |
 | band_ovr, band_in[2:0] | in | band_ovr = 1 applies band_in and skips the search; its fall starts a search, as the fall of pd does |
 | band[2:0], done | out | band code in use, and done = 1 once the search has ended or the override is applied |
-| band_err | out | the search ended at code 7 still slow (count below 29) or at code 0 still fast (count above 40) |
+| band_err | out | the search ended at code 7 still slow (count below 32) or at code 0 still fast (count of code 1 above 38) |
 
 ## Using it
 

@@ -33,7 +33,7 @@ between frames.
 | band_in[2:0] | in | band code applied while band_ovr = 1 |
 | band[2:0] | out | band code in use |
 | done | out | 1 once the search has ended or the override is applied |
-| band_err | out | 1 when the search ended at code 7 still slow (count below 29) or at code 0 still fast (count above 40) |
+| band_err | out | 1 when the search ended at code 7 still slow (count below 32) or at code 0 still fast (count of code 1 above 38) |
 
 ## Operating conditions
 
