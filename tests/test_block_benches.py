@@ -325,12 +325,6 @@ CODE7_REASON = ("ring.sp prints f_code7_mhz = 0 and i_code7_ua = 1000000 when cl
                 "150 ns, because code7 keeps the 0 and 1 that vector(2) filled it with")
 
 
-@pytest.mark.xfail(strict=True, reason=CODE7_REASON)
-def test_ring_stopped_prints_no_code7(stopped_ring):
-    for name in ("f_code7_mhz", "i_code7_ua"):
-        assert unprinted(stopped_ring, name), f"{name} = {stopped_ring.get(name)}"
-
-
 @pytest.fixture(scope="module")
 def dead_vi(tmp_path_factory):
     printed = run_deck(tmp_path_factory.mktemp("dead_vi"), "ring.sp",
@@ -341,10 +335,13 @@ def dead_vi(tmp_path_factory):
     return printed
 
 
+# a ring that never starts, and a V-to-I whose reference never starts
 @pytest.mark.xfail(strict=True, reason=CODE7_REASON)
-def test_ring_dead_vi_prints_no_code7(dead_vi):
+@pytest.mark.parametrize("case", ["stopped_ring", "dead_vi"])
+def test_ring_prints_no_code7(case, request):
+    printed = request.getfixturevalue(case)
     for name in ("f_code7_mhz", "i_code7_ua"):
-        assert unprinted(dead_vi, name), f"{name} = {dead_vi.get(name)}"
+        assert unprinted(printed, name), f"{name} = {printed.get(name)}"
 
 
 @pytest.fixture(scope="module")

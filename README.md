@@ -162,9 +162,9 @@ Longer runs stay outside CI, and their results are committed:
   `doc/crossings_extracted.rst` (`CROSSINGS_NETLIST=schematic` runs the schematics instead).
   `doc/crossings.rst` discusses the results.
 - `make pictures` writes the layout pictures in `doc/figures/`.
-- `make datasheet` runs the supply-pushing bench at the three corners and the per-device noise
-  split, and writes the datasheet's plots from a finished `signoff run signoff/vco.toml` in
-  `build/signoff/vco` (it needs matplotlib, from pip). `doc/datasheet.md` is the datasheet.
+- `make datasheet` runs the per-device noise split and writes the datasheet's plots, the supply
+  pushing among them, from a finished `signoff run signoff/vco.toml` in `build/signoff/vco` (it
+  needs matplotlib, from pip). `doc/datasheet.md` is the datasheet.
 
 ### Tools
 
