@@ -305,6 +305,10 @@ extremes with a gain ratio under 1.6 and no stalled band: the best misses by 9 M
 needs a reference whose current falls at fast process, such as V_GS / R; vco_vi is drawn and
 extracted and was not changed here.
 
+With the redesign set aside, the drawn ring, its ring_cap row and window, and the supply pushing
+stay as they were: the pushing bench's figures in the README are those of the ring and mirror
+before and after this work alike.
+
 Band plan and tuning gain with the drawn ring
 ---------------------------------------------
 

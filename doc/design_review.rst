@@ -263,7 +263,7 @@ The second review of the first build ran the design at crossings of the specific
      - Coverage rested on where the search lands: a window one step wide below 425 MHz, and at ss_1v62_85c a span of 91.5 MHz left 0.79 and 0.96 MHz after mismatch; band_err flagged code 7 only below a count of 29.
      - high
      - THRESHOLD stays 33, which centres the landing window on the narrowest coverage intervals measured on the grid; band_err moves to the counts where the measured half-spans lose coverage, ERR_LOW 32 and ERR_HIGH 38 (doc/design_notes.rst, Landing window and band_err limits). Ten mismatch samples at ss_1v62_m20c in CI (rows cover_low_mismatch_ss and cover_high_mismatch_ss, 10 MHz to spare) and at the three weakest crossings in make crossings. The span itself stays short at five corners (signoff/pending, span_slow_end).
-     - logic testbench 162 checks and logic bench 0 failures with the new limits. make crossings, extracted: margins at 0.8 and 1.2 V of 20.1 and 0.1 MHz at fs_1v62_85c, 7.1 and 4.4 MHz at ss_1v62_85c, nominal; after mismatch see doc/crossings_extracted.rst.
+     - logic testbench 162 checks and logic bench 0 failures with the new limits. make crossings, extracted: margins at 0.8 and 1.2 V of 20.1 and 0.1 MHz at fs_1v62_85c, 7.1 and 4.4 MHz at ss_1v62_85c, nominal; after ten mismatch samples 0.79 and 0.96 MHz at ss_1v62_85c, 3.02 and 15.87 MHz at ff_rchigh_1v62_85c, and 13.05 and -3.48 MHz at fs_1v62_85c (listed in signoff/pending).
    * - R22
      - The band current copies (vdd - V_GS)/R_ref, so at ss_1v62_m20c a held code moves by +201 MHz/V between 1.62 and 1.71 V.
      - medium
@@ -273,7 +273,7 @@ The second review of the first build ran the design at crossings of the specific
      - The mismatch samples ran at tt only, where the margins are largest.
      - medium
      - Ten samples at ss_1v62_m20c as project rows in CI, and ten at each of the three weakest crossings in make crossings, with the margins after mismatch quoted per corner.
-     - signoff run signoff/vco.toml: rows cover_low_mismatch_ss and cover_high_mismatch_ss (figures in the README's results); make crossings: doc/crossings_extracted.rst.
+     - signoff run signoff/vco.toml: rows cover_low_mismatch_ss and cover_high_mismatch_ss (figures in the README's results); make crossings: worst samples as in R21.
 
 Review of the ring and mirror change
 ------------------------------------

@@ -83,8 +83,9 @@ with the core extracted, outside CI, and ten mismatch samples of the sweep at th
 with the least margin. No crossing misses a locked row nominally: the search ends within 384.3 to
 420.0 MHz at 1.0 V, the selected band covers 360 to 440 MHz, and the gain ratio is at most 1.594
 (ss_rclow_1v62_85c). The hot crossings of 1.62 V keep the least: 0.1 MHz above 440 MHz at 1.2 V
-at fs_1v62_85c and 4.4 MHz at ss_1v62_85c, where the band's span is 100.2 and 91.5 MHz; after
-mismatch ss_1v62_85c keeps 0.8 and 1.0 MHz at the two ends. `doc/crossings.rst` has the matrix and
+at fs_1v62_85c and 4.4 MHz at ss_1v62_85c, where the band's span is 100.2 and 91.5 MHz. After
+mismatch ss_1v62_85c keeps 0.8 and 1.0 MHz at the two ends, and one sample at fs_1v62_85c reaches
+only 436.5 MHz at 1.2 V; these crossings lie beyond the sign-off corners and are listed. `doc/crossings.rst` has the matrix and
 the worst sample at each sampled crossing. Rows that are not met yet, and parts that are not built
 yet, are listed in `signoff/pending`.
 
