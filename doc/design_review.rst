@@ -329,25 +329,26 @@ Run times
 ---------
 
 The times below are the wall time of each run in the ``signoff run signoff/vco.toml`` that
-``.ci/run`` made of commit 41afff2 in a clean clone on 8 cores, with the core drawn and the model,
-the logic bench and the flow in place. They are read from the first and last file times of each
-run's folder in ``build/signoff/vco/spec``. The spec stage took 789 s, the faults 338 s (the
-model-moving fault reruns the model bench at the three corners), the three block configurations
-about a minute together, and the whole of ``.ci/run`` 1231 s (20 min 31 s). The longest single run
-is pdcurrent at tt_1v80_27c, 237 s, and the model bench stays within 187 s.
+``.ci/run`` made of commit 9d40c67 in a clean clone on 8 cores, read from the file times of each
+run's folder in ``build/signoff/vco/spec`` (from its deck to its last output). The spec stage took
+874 s, the faults 291 s, and the whole of ``.ci/run`` 1347 s (22 min 27 s). The longest single run
+is research at tt_1v80_27c, 229 s; the ten mismatch samples of the sweep at ss_1v62_m20c added with
+the rows cover_low_mismatch_ss and cover_high_mismatch_ss take 127 to 140 s each, and the pushing
+bench 113 to 122 s a corner.
 
 ========================  ============  ============  ============
 bench                     tt_1v80_27c   ss_1v62_m20c  ff_1v98_85c
 ========================  ============  ============  ============
-search                    138 s         130 s         142 s
-sweep                     159 s         145 s         158 s
-sweep, 10 samples         146 to 161 s
-wake                      230 s         207 s         231 s
-power                     213 s
-pdcurrent                 237 s         208 s         214 s
-noise                     140 s         125 s         135 s
-research                  207 s
-model                     187 s         165 s         184 s
-logic (no corners)        88 s
-flow (no corners)         104 s
+search                    121 s         115 s         133 s
+sweep                     133 s         120 s         131 s
+sweep, 10 samples         130 to 134 s  127 to 140 s
+wake                      192 s         178 s         188 s
+pushing                   122 s         113 s         121 s
+power                     192 s
+pdcurrent                 216 s         211 s         226 s
+noise                     147 s         134 s         147 s
+research                  229 s
+model                     189 s         167 s         175 s
+logic (no corners)        80 s
+flow (no corners)         155 s
 ========================  ============  ============  ============

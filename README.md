@@ -20,8 +20,8 @@ once after enable with the control held at 1.0 V. The macro wakes from power-dow
 
 ## Results
 
-Every figure below comes from the `signoff run` of each configuration that `.ci/run` made in a
-clean clone. The whole-circuit rows (`signoff/vco.toml`) run with vco_vi, vco_dac and vco_ring
+Every figure below comes from the `signoff run` of each configuration that `.ci/run` made of
+commit 9d40c67 in a clean clone (22 min 27 s on 8 cores). The whole-circuit rows (`signoff/vco.toml`) run with vco_vi, vco_dac and vco_ring
 extracted from their layouts (capacitance only) and vco_mirror and vco_buf on the schematic with
 estimated wire loads, so every figure in the first table is *extracted core*. signoff labels these
 rows "met on the schematic", because two blocks have no layout. The logic is co-simulated in
@@ -29,7 +29,9 @@ Icarus, and runs as kit transistor cells in the power-down bench and in the logi
 power bench. The model rows come from the model bench, which fits the real-number model to the
 transistors at each corner and runs it in Icarus; the flow rows come from one run of the stock
 ORFS flow, timed at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5%
-derate. `signoff/vco.toml` ends SIGNOFF PASS. The project's own open items (the headroom budget
+derate. `signoff/vco.toml` ends SIGNOFF OPEN: every locked row is met at the three corners, and
+the one failing item, the project row that asks ten mismatch samples at ss_1v62_m20c to keep
+10 MHz below 360 MHz, is listed in `signoff/pending`. The project's own open items (the headroom budget
 of the ring and mirror at code 7 and 1.2 V, the band's span at the hot crossings of 1.62 V, and the
 untested figures of the block benches) stay listed in `signoff/pending`.
 
@@ -54,12 +56,18 @@ untested figures of the block benches) stay listed in `signoff/pending`.
 | band search around the fitted model, failed checks (`model.logic_failures`) | 0 | | 0 | 0 | 0 |
 | code 7 at 1.0 V, fastest clock of a search, MHz (`model.freq_code7_mhz`) | below 625, the flow's clk_vco | | 501.8 | 436.1 | 549.0 |
 | flow: routing DRC and antenna violations (`flow.violations`) | 0 | | 0, run once with no corners | | |
-| flow: worst setup slack, ns (`flow.setup_slack_ns`) | at least 0 | positive | 0.207 (slow Liberty) | | |
-| flow: worst hold slack, ns (`flow.hold_slack_ns`) | at least 0 | positive | 0.100 (fast Liberty) | | |
+| flow: worst setup slack, ns (`flow.setup_slack_ns`) | at least 0 | positive | 0.181 (slow Liberty) | | |
+| flow: worst hold slack, ns (`flow.hold_slack_ns`) | at least 0 | positive | 0.094 (fast Liberty) | | |
+| worst of ten mismatch samples at 0.8 V, MHz (`cover_low_mismatch_ss`, project row) | at most 350 | | | 357.5 (listed) | |
+| worst of ten mismatch samples at 1.2 V, MHz (`cover_high_mismatch_ss`, project row) | at least 450 | | | 460.4 | |
+| largest local supply pushing over 90 mV steps, MHz/V (`pushing.max_local_mhz_per_v`, stretch) | at most 100 | | 86.2 | 201.3 | 91.9 |
 
 With ten fixed-seed mismatch samples at tt_1v80_27c, the frequency at 0.8 V is at most 321.6 MHz
 and the frequency at 1.2 V at least 469.6 MHz, so every sample keeps more than 15 MHz of margin at
-both ends. At ss_1v62_m20c the margins are 20.6 and 24.7 MHz. The power of 0.941 mW holds
+both ends. At ss_1v62_m20c the nominal margins are 20.6 and 24.7 MHz, and ten samples there
+reach 333.6 to 357.5 MHz at 0.8 V and 460.4 to 477.2 MHz at 1.2 V: all within the limits, three
+with less than 10 MHz to spare at 0.8 V. The supply pushing at the searched code peaks at
+201.3 MHz/V between 1.62 and 1.71 V at ss_1v62_m20c, over the 100 MHz/V of its stretch row. The power of 0.941 mW holds
 0.864 mW of the analog macro at 480 uA and 0.077 mW of the logic as kit cells after done
 (42.8 uA); it is within its limit of 1.2 mW and misses the 0.6 mW aim, mostly because the drawn
 ring needs more current for 400 MHz. The aims for the gain ratio (1.31 at ss_1v62_m20c) and the

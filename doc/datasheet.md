@@ -78,12 +78,13 @@ is clamped to vss, and the reference is gated off inside the logic.
 
 ## Results
 
-The figures come from the `signoff run signoff/vco.toml` that `.ci/run` made of commit 41afff2 in
-a clean clone (spec stage 789 s, faults 338 s, verdict SIGNOFF PASS). In every
+The figures come from the `signoff run signoff/vco.toml` that `.ci/run` made of commit 9d40c67 in
+a clean clone (spec stage 874 s, faults 291 s, verdict SIGNOFF OPEN, with every locked row met and
+the one failing project row, cover_low_mismatch_ss, listed in `signoff/pending`). In every
 whole-circuit bench vco_vi, vco_dac and vco_ring are extracted from their layouts (capacitance
 only), and vco_mirror and vco_buf are schematics with estimated wire loads. We call this the
 *extracted core*. signoff labels these rows "met on the schematic", because two blocks have no
-layout. The supply pushing comes from a separate run, described in its own section below.
+layout. The supply pushing is a bench of the same run, described in its own section below.
 
 | figure | limit | tt_1v80_27c | ss_1v62_m20c | ff_1v98_85c | netlist | bench |
 |---|---|---|---|---|---|---|
@@ -95,7 +96,7 @@ layout. The supply pushing comes from a separate run, described in its own secti
 | local gain, smallest to largest, MHz/V | | 371 to 468 | 272 to 356 | 445 to 491 | extracted core | sweep |
 | frequency at 0.8 V, MHz (coverage) | at most 360 | 320.3 | 339.4 | 294.1 | extracted core | sweep |
 | frequency at 1.2 V, MHz (coverage) | at least 440 | 488.1 | 464.7 | 482.7 | extracted core | sweep |
-| worst of 10 mismatch samples at 0.8 V / 1.2 V, MHz | at most 360 / at least 440 | 321.6 / 469.6 | not run | not run | extracted core | sweep |
+| worst of 10 mismatch samples at 0.8 V / 1.2 V, MHz | at most 360 / at least 440; at ss 350 / 450 (project rows) | 321.6 / 469.6 | 357.5 / 460.4 | not run | extracted core | sweep |
 | frequency error 150 ns after enable, % | at most 1 | 0.003 | 0.048 | 0.058 | extracted core | wake |
 | time to within 1% after enable, ns | | 38.5 | 45.1 | 28.7 | extracted core | wake |
 | power at 400 MHz, mW | at most 1.2 at tt | 0.941 | not run | not run | extracted core, logic as kit cells | power |
@@ -105,12 +106,15 @@ layout. The supply pushing comes from a separate run, described in its own secti
 | model error against the transistors, % | at most 2 | 0.83 | 0.50 | 0.56 | model against extracted core | model |
 | code 7 at 1.0 V, the fastest clock of a search, MHz | at most 625 (project row) | 501.8 | 436.1 | 549.0 | extracted core | model |
 | code 7 at 1.2 V, the fastest output in use, MHz | | 565.3 | 488.6 | 618.3 | extracted core | model |
-| supply pushing, least-squares slope over 1.62 to 1.98 V, MHz/V | | -25.1 | +107.6 | -46.7 | extracted core | pushing (separate run) |
+| supply pushing, least-squares slope over 1.62 to 1.98 V, MHz/V | | -25.1 | +107.6 | -46.7 | extracted core | pushing |
+| supply pushing, largest local slope over 90 mV, MHz/V (stretch) | at most 100 (project row) | 86.2 | 201.3 | 91.9 | extracted core | pushing |
 | frequency after a second search at 1.62 V, MHz | 360 to 440 (project row) | 405.9 | not run | not run | extracted core | research |
 
 A few of these need a word. The limits are the specification's, except the three marked as
-project rows, which the sign-off configuration adds. signoff runs the ten fixed-seed mismatch samples at tt_1v80_27c
-only. Power is specified at typical, so the power bench runs only there, with the control trimmed
+project rows, which the sign-off configuration adds. signoff runs ten fixed-seed mismatch samples at
+tt_1v80_27c for the locked rows, and ten at ss_1v62_m20c for two project rows that ask 10 MHz to
+spare in every sample; there three samples keep less than 10 MHz at 0.8 V (357.5 MHz at worst),
+still within the 360 MHz limit. Power is specified at typical, so the power bench runs only there, with the control trimmed
 to 0.981 V for 402.0 MHz. It holds 0.864 mW of the analog macro (480.0 uA) and 0.077 mW of the
 logic as kit cells after done (42.8 uA). The second search (research bench) runs once at
 tt_1v80_27c, because the bench itself moves the supply from 1.80 to 1.62 V.
@@ -129,7 +133,7 @@ and reports 0 failed checks at every corner.
 
 The code 7 limit of 625 MHz comes from the logic's timing. The fastest clock that the search can
 see must stay below the 1.60 ns clock of the band-search flow. That flow routes with no violation and
-keeps 0.207 ns of setup and 0.100 ns of hold slack over its slow and fast corners, and the
+keeps 0.181 ns of setup and 0.094 ns of hold slack over its slow and fast corners, and the
 logic's reset test sees no unknown output. The logic bench runs the band search around the model
 for the three corner sets and two sets that no band can serve, 338 checks in all, and none fails.
 
@@ -139,10 +143,10 @@ The pushing bench runs the band search at the corner's own supply and 1.0 V cont
 high the logic holds the code, and vdd steps through 1.62, 1.71, 1.80, 1.89 and 1.98 V with 5 ns
 edges, about 100 ns a level, while the divider keeps its own supply. The frequency of each level is
 taken over its last 40 ns, and the pushing figure is the least-squares slope of frequency against
-vdd. It ran with `signoff sim benches/datasheet.toml pushing --corner C --samples 0 -j 1` on
-commit 029f09d with the pushing bench added, and its extracted netlists match those of the
-sign-off run line for line. Each corner took 2.3 to 2.4 minutes. No row of the specification
-judges it, and `make datasheet` runs it again.
+vdd; the largest local slope is the largest |df/dvdd| between neighbouring levels, 90 mV apart.
+It is a bench of the sign-off (`benches/pushing.sp`, measured by `benches/vcomeas.py pushing`) and
+took 113 to 122 s a corner. No row of the specification judges it; the project's stretch row
+pushing_local bounds the local slope at 100 MHz/V and prints its miss at ss_1v62_m20c.
 
 | vdd | tt_1v80_27c, code 3 | ss_1v62_m20c, code 5 | ff_1v98_85c, code 2 |
 |---|---|---|---|
@@ -152,6 +156,7 @@ judges it, and `make datasheet` runs it again.
 | 1.89 V | 405.03 MHz | 444.49 MHz | 399.25 MHz |
 | 1.98 V | 397.27 MHz | 445.64 MHz | 390.98 MHz |
 | slope | -25.1 MHz/V | +107.6 MHz/V | -46.7 MHz/V |
+| largest local slope | -86.2 MHz/V (1.89 to 1.98 V) | +201.3 MHz/V (1.62 to 1.71 V) | -91.9 MHz/V (1.89 to 1.98 V) |
 
 The curves are not straight, so the slope is only a summary. At tt and ff the frequency peaks near
 1.71 V and falls at the top of the range, where the local slope reaches about -90 MHz/V. At
@@ -167,7 +172,7 @@ matches the frequency of the search bench within 0.02 MHz.
 
 The figures are written by `doc/datasheet_plots.py` from the run folders named above, and each
 names its run and netlist in its footer. `make datasheet` writes them again from the run in
-`build/signoff/vco`, after the pushing runs and the noise split.
+`build/signoff/vco`, after the noise split.
 
 ![Tuning curves](figures/datasheet_tuning.png)
 
@@ -221,7 +226,7 @@ ff_1v98_85c, where the stopped ring stages leak through their off lvt devices.
 
 Each drawn block has a configuration of its own. Its `signoff run` requires zero DRC errors and an
 LVS match, and reports the area of the layout. The areas below are from those runs in the
-same `.ci/run` of commit 41afff2.
+same `.ci/run` of commit 9d40c67.
 
 | block | area, um^2 |
 |---|---|
