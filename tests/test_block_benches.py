@@ -303,8 +303,6 @@ def test_ring_stopped_prints_no_frequency(stopped_ring):
         assert unprinted(stopped_ring, name), f"{name} = {stopped_ring.get(name)}"
 
 
-@pytest.mark.xfail(strict=True, reason="ring.sp prints wake_ns = 0 for a ring that never starts, because "
-                   "the edge times keep the 0 to 70 that vector(71) filled them with")
 def test_ring_stopped_prints_no_wake(stopped_ring):
     assert unprinted(stopped_ring, "wake_ns"), f"wake_ns = {stopped_ring.get('wake_ns')}"
 
@@ -313,16 +311,9 @@ HEADROOM = ("hr_mirror_mv", "hr_cascode_mv", "hr_qmirror_mv", "hr_qcascode_mv", 
             "hr_pcascode_mv", "hr_nstarver_mv", "hr_min_mv")
 
 
-@pytest.mark.xfail(strict=True, reason="ring.sp prints the seven headroom figures as 0 to 6000 mV and "
-                   "hr_min_mv = 0 when n3 has no 10th edge after 150 ns, because headroom keeps the "
-                   "0 to 6 that vector(8) filled it with")
 def test_ring_stopped_prints_no_headroom(stopped_ring):
     for name in HEADROOM:
         assert unprinted(stopped_ring, name), f"{name} = {stopped_ring.get(name)}"
-
-
-CODE7_REASON = ("ring.sp prints f_code7_mhz = 0 and i_code7_ua = 1000000 when clk2 has no edge after "
-                "150 ns, because code7 keeps the 0 and 1 that vector(2) filled it with")
 
 
 @pytest.fixture(scope="module")
@@ -336,7 +327,6 @@ def dead_vi(tmp_path_factory):
 
 
 # a ring that never starts, and a V-to-I whose reference never starts
-@pytest.mark.xfail(strict=True, reason=CODE7_REASON)
 @pytest.mark.parametrize("case", ["stopped_ring", "dead_vi"])
 def test_ring_prints_no_code7(case, request):
     printed = request.getfixturevalue(case)
@@ -360,9 +350,6 @@ def ring_without_cascode(tmp_path_factory):
     return printed
 
 
-@pytest.mark.xfail(strict=True, reason="ring.sp prints hr_pcascode_mv = 5000 for a ring without xpc3, "
-                   "because headroom keeps the 5 that vector(8) filled it with, and hr_min_mv is then "
-                   "the least of the other six")
 def test_ring_missing_device_prints_no_headroom(ring_without_cascode):
     for name in ("hr_pcascode_mv", "hr_min_mv"):
         assert unprinted(ring_without_cascode, name), f"{name} = {ring_without_cascode.get(name)}"

@@ -79,9 +79,11 @@ let currents[3] = 160e-6
 let freqs = vector(4)
 let supply110 = 0
 let duty110 = 0
-let edges = vector(71)
-let headroom = vector(8)
-let code7 = vector(2)
+* edge times, headroom and code 7 start at -1e30, so that a figure whose measurement failed is
+* left unprinted rather than printed from the fill
+let edges = vector(71) * 0 - 1e30
+let headroom = vector(8) * 0 - 1e30
+let code7 = vector(2) * 0 - 1e30
 let leak = 0
 let index = 0
 let count = 0
@@ -174,24 +176,29 @@ while index < 7
   let headroom[index] = hr
   let index = index + 1
 end
-let headroom[7] = vecmin(headroom[0,6])
+if vecmin(headroom[0,6]) > -1e29
+  let headroom[7] = vecmin(headroom[0,6])
+end
 setplot const
 
 * wake time, last period more than 1% from the settled one
-let periods = vector(70)
-let index = 0
-while index < 70
-  let periods[index] = edges[index + 1] - edges[index]
-  let index = index + 1
-end
-let settled = mean(periods[50,69])
-let wake = 0
-let index = 0
-while index < 70
-  if abs(periods[index] / settled - 1) > 0.01
-    let wake = edges[index + 1] - 2e-6
+let wake = -1e30
+if vecmin(edges) > -1e29
+  let periods = vector(70)
+  let index = 0
+  while index < 70
+    let periods[index] = edges[index + 1] - edges[index]
+    let index = index + 1
   end
-  let index = index + 1
+  let settled = mean(periods[50,69])
+  let wake = 0
+  let index = 0
+  while index < 70
+    if abs(periods[index] / settled - 1) > 0.01
+      let wake = edges[index + 1] - 2e-6
+    end
+    let index = index + 1
+  end
 end
 
 * fit 1/f = 1/f_max + b/I
@@ -230,8 +237,37 @@ let hr_pcascode_mv = 1e3 * headroom[5]
 let hr_nstarver_mv = 1e3 * headroom[6]
 let hr_min_mv = 1e3 * headroom[7]
 print f80_mhz f110_mhz f135_mhz f160_mhz fmax_mhz gain110_mhz_per_ua ring_gain_ratio supply110_ua duty_pct
-print wake_ns pd_leak_ua f_code7_mhz i_code7_ua
-print hr_mirror_mv hr_cascode_mv hr_qmirror_mv hr_qcascode_mv hr_pstarver_mv hr_pcascode_mv hr_nstarver_mv hr_min_mv
+print pd_leak_ua
+if wake > -1e29
+  print wake_ns
+end
+if vecmin(code7) > -1e29
+  print f_code7_mhz i_code7_ua
+end
+if headroom[0] > -1e29
+  print hr_mirror_mv
+end
+if headroom[1] > -1e29
+  print hr_cascode_mv
+end
+if headroom[2] > -1e29
+  print hr_qmirror_mv
+end
+if headroom[3] > -1e29
+  print hr_qcascode_mv
+end
+if headroom[4] > -1e29
+  print hr_pstarver_mv
+end
+if headroom[5] > -1e29
+  print hr_pcascode_mv
+end
+if headroom[6] > -1e29
+  print hr_nstarver_mv
+end
+if headroom[7] > -1e29
+  print hr_min_mv
+end
 .endc
 
 .end
