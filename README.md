@@ -21,7 +21,7 @@ once after enable with the control held at 1.0 V. The macro wakes from power-dow
 ## Results
 
 Every figure below comes from the `signoff run` of each configuration that `.ci/run` made of
-commit 9d40c67 in a clean clone (22 min 27 s on 8 cores). The whole-circuit rows (`signoff/vco.toml`) run with vco_vi, vco_dac and vco_ring
+commit 554e084 in a clean clone (21 min 31 s on 8 cores). The whole-circuit rows (`signoff/vco.toml`) run with vco_vi, vco_dac and vco_ring
 extracted from their layouts (capacitance only) and vco_mirror and vco_buf on the schematic with
 estimated wire loads, so every figure in the first table is *extracted core*. signoff labels these
 rows "met on the schematic", because two blocks have no layout. The logic is co-simulated in

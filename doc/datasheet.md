@@ -78,8 +78,8 @@ is clamped to vss, and the reference is gated off inside the logic.
 
 ## Results
 
-The figures come from the `signoff run signoff/vco.toml` that `.ci/run` made of commit 9d40c67 in
-a clean clone (spec stage 874 s, faults 291 s, verdict SIGNOFF OPEN, with every locked row met and
+The figures come from the `signoff run signoff/vco.toml` that `.ci/run` made of commit 554e084 in
+a clean clone (spec stage 832 s, faults 278 s, verdict SIGNOFF OPEN, with every locked row met and
 the one failing project row, cover_low_mismatch_ss, listed in `signoff/pending`). In every
 whole-circuit bench vco_vi, vco_dac and vco_ring are extracted from their layouts (capacitance
 only), and vco_mirror and vco_buf are schematics with estimated wire loads. We call this the
@@ -226,7 +226,7 @@ ff_1v98_85c, where the stopped ring stages leak through their off lvt devices.
 
 Each drawn block has a configuration of its own. Its `signoff run` requires zero DRC errors and an
 LVS match, and reports the area of the layout. The areas below are from those runs in the
-same `.ci/run` of commit 9d40c67.
+same `.ci/run` of commit 554e084.
 
 | block | area, um^2 |
 |---|---|
