@@ -26,9 +26,9 @@ The grid of ``crossings_extracted.rst`` ran with ``make -j 7 crossings`` on 8 co
 wall time, each corner taking 11 to 13 minutes; the mismatch samples of the three crossings then
 ran two sweeps at a time each, in 12 to 19 minutes. The table's header names the commits: the
 cells, the layouts and the benches were the same throughout, and the commits differ by tests and
-documents; the samples of fs_1v62_85c and ff_rchigh_1v62_85c and the last corner ran with the
-band_err limits of ``doc/design_notes.rst`` (Landing window and band_err limits), which change
-no figure of the table. No crossing misses a locked row of the specification nominally: the search ends within
+documents. The samples of fs_1v62_85c and ff_rchigh_1v62_85c ran after the band_err limits of
+``doc/design_notes.rst`` (Landing window and band_err limits) changed, and the search of the last
+corner, fs_1v98_85c, may have; band_err is not in the table, and the limits move no other figure. No crossing misses a locked row of the specification nominally: the search ends within
 384.3 to 420.0 MHz at 1.0 V in 60 reference cycles everywhere, the selected band covers 360 to
 440 MHz everywhere, and the gain ratio is at most 1.594 (ss_rclow_1v62_85c, against 1.6; 1.523
 at fs_1v62_85c). The selected code spans the whole DAC, from code 0 (ff_1v62_m20c, sf_1v62_m20c,

@@ -291,7 +291,8 @@ V_SG gives them.
    0 mV (ring starver, ss_rclow_1v62_85c), 17 mV (ss_rclow_1v62_m20c) and 20 mV (mirror cascode,
    ff_rchigh_1v62_85c); 12 and 14 units give -11 and -13 mV. A triode replica (a pfet in triode
    above a diode at the cascode's density, fed by a copy of the vbn current) moved the wrong way
-   with temperature and was still 400 to 600 mV from settled 120 ns after enable at -20 C.
+   with temperature, and at -20 C vbpc still swung 400 to 600 mV peak to peak over the window
+   that starts 120 ns after enable.
 
 The redesigned ring could not be given a band plan. With the ring extracted, at a mirror ratio of
 2.05 and a band offset of minus four units, code 0 at ff_1v98_85c runs 291.7, 485.6 and
@@ -342,21 +343,21 @@ The search keeps a trial when its count, f(1.0 V) x 80 ns, is at most THRESHOLD,
 a given frequency reads its floor or one more, so a trial at or above (THRESHOLD + 1) x 12.5 MHz
 is always dropped and one below THRESHOLD x 12.5 MHz always kept. The search therefore ends with
 f(1.0 V) between (THRESHOLD x 12.5 MHz - s) and (THRESHOLD + 1) x 12.5 MHz, where s is the band
-step there (15 to 19 MHz at ss, 25 to 29 MHz at tt and 32 to 37 MHz at ff in the model's committed
-parameter sets): a window 30 to 50 MHz wide.
+step there (14 to 19 MHz at ss, 21 to 30 MHz at tt and 28 to 37 MHz at ff in the model's committed
+parameter sets): a window 27 to 50 MHz wide.
 
 The selected band keeps 15 MHz at both ends when f(1.0 V) lies between 455 MHz - U and
 345 MHz + L, where L = f(1.0) - f(0.8) and U = f(1.2) - f(1.0) are its lower and upper half-spans.
 Read from the extracted grid of ``doc/crossings_extracted.rst`` and the three sign-off corners,
-that interval is 390 to 456 MHz wide at the fast crossings and 9 to 15 MHz wide at the hot slow
+that interval is up to 117 MHz wide (ss_rclow_1v98_m20c) and 9 to 15 MHz wide at the hot slow
 ones (401.0 to 410.2 MHz at ff_rchigh_1v62_85c, 401.4 to 415.1 MHz at ss_rclow_1v62_85c, 397.2 to
 412.5 MHz at ss_1v62_m20c), and empty at ss_1v62_85c (413.8 to 395.3 MHz, span 91.5 MHz) and
 fs_1v62_85c (410.9 to 401.1 MHz, span 100.2 MHz). No threshold puts a window 30 MHz wide inside
 a 10 MHz interval, so the threshold centres the window on the narrow intervals instead: with
 THRESHOLD = 33 (top 425 MHz) a band landing at the top keeps 0.2 MHz at 0.8 V at
-ff_rchigh_1v62_85c and one at the bottom, with a step of about 17.5 MHz there, keeps 9 MHz at
-1.2 V; with 32 (top 412.5 MHz) the bottom
-misses 440 MHz by 3.5 MHz, and with 34 the top misses 360 MHz by 12 MHz. THRESHOLD stays 33. The
+ff_rchigh_1v62_85c and one at the bottom keeps 9 MHz at 1.2 V, for a step of 17.5 MHz there (no
+parameter set exists for that crossing, so the step is taken between those of ss and tt); with 32
+(top 412.5 MHz) the bottom misses 440 MHz by 3.5 MHz for the same step, and with 34 the top misses 360 MHz by 12 MHz. THRESHOLD stays 33. The
 span that landing anywhere in the window needs, 80 MHz plus the step plus 30 MHz (about 127 MHz
 at ss, more at ff), is not reached at ss_1v62_85c (91.5 MHz), fs_1v62_85c (100.2 MHz),
 ff_rchigh_1v62_85c (119.2 MHz), ss_rclow_1v62_85c (123.8 MHz) and ss_1v62_m20c (125.3 MHz) with
@@ -366,11 +367,14 @@ band_err now flags the counts at which the measured half-spans lose coverage. At
 smallest upper half-span is 41.2 MHz (ss_1v62_85c; 44.1 MHz at fs_1v62_85c), so code 7 misses
 440 MHz at 1.2 V below 398.8 MHz at 1.0 V, a count of 31 or less: ERR_LOW is 32 (it was 29, which
 let a part with code 7 at 362.5 to 398.8 MHz end with band_err low). At code 0 the smallest lower
-half-span is 97.3 MHz (sf_1v62_m20c), so code 0 misses 360 MHz at 0.8 V above 457 MHz at 1.0 V;
-with the step to code 1 of at least 29 MHz, code 1 then counts 39 or more: ERR_HIGH is 38 (it
-was 40). A count read one high moves each flag by 12.5 MHz, inside the one count of phase that
-the search has anyway. fs_1v62_85c, whose code 7 keeps 0.1 MHz at 1.2 V with a count of 31, is
-flagged. The logic testbench, the logic bench, the model bench's search and the logic sets
+half-span is 97.3 MHz (sf_1v62_m20c), so code 0 misses 360 MHz at 0.8 V above 457 MHz at 1.0 V.
+The step from code 0 to code 1 is 29.5 MHz in the tt parameter set; with it, code 1 then counts 39
+or more: ERR_HIGH is 38 (it was 40). No parameter set exists for sf_1v62_m20c, and a step as small
+as the ss set's 19.3 MHz would put the loss one count lower, at 38, which this limit does not
+flag. A count read one high moves each flag by 12.5 MHz, inside the one count of phase that
+the search has anyway. fs_1v62_85c, whose code 7 runs 396.0 MHz at 1.0 V and keeps 0.1 MHz at
+1.2 V, counts 31 or 32, so band_err rises there when the count reads 31; the grid ran that search
+with the previous limits and was not run again, so no simulation has shown the flag there. The logic testbench, the logic bench, the model bench's search and the logic sets
 (``model/make_logic_sets.py``) use the same limits.
 
 Drawn blocks

@@ -302,7 +302,7 @@ A reviewer that had no part in the change, given only the specification and the 
    * - C3
      - The ring-to-input ratio drifts with current through DIBL of the L=0.15 mirror device at low V_SD (2.74 at 40 uA to 1.62 at 230 uA at ff_h, 1.98 V, 85 C).
      - high
-     - Confirmed: on the redesign a mirror switch of twice the width cut the ring current by about 12%, and a body-tied ring cascode raised the frequency by 18% at the same input. The kept ring and mirror devices are at L=0.5, which the finding asks for; the redesign was set aside.
+     - Confirmed: on the redesign a mirror switch and cascode of twice the width cut the frequency at the same input by about 11% (ff_1v62_85c, ideal vbpc), and a body-tied ring cascode raised the frequency by 18% at the same input. The kept ring and mirror devices are at L=0.5, which the finding asks for; the redesign was set aside.
      - one-off runs (doc/design_notes.rst, Ring and mirror at 1.62 V, items 3 and 4).
    * - C4
      - The ring cascode of the plan is in triode at 1.98 V and 85 C (-42 to +21 mV).

@@ -145,7 +145,7 @@ edges, about 100 ns a level, while the divider keeps its own supply. The frequen
 taken over its last 40 ns, and the pushing figure is the least-squares slope of frequency against
 vdd; the largest local slope is the largest |df/dvdd| between neighbouring levels, 90 mV apart.
 It is a bench of the sign-off (`benches/pushing.sp`, measured by `benches/vcomeas.py pushing`) and
-took 113 to 122 s a corner. No row of the specification judges it; the project's stretch row
+took 110 to 119 s a corner in that run. No row of the specification judges it; the project's stretch row
 pushing_local bounds the local slope at 100 MHz/V and prints its miss at ss_1v62_m20c.
 
 | vdd | tt_1v80_27c, code 3 | ss_1v62_m20c, code 5 | ff_1v98_85c, code 2 |
