@@ -23,7 +23,7 @@ BASE = {
     "vi_vbref": 0.55, "vi_vbref_slope": 0.25e6, "vi_iref": 20e-6,
     "mirror_drop": 0.8, "mirror_vx": 1.3, "mirror_vbpc": 0.75, "mirror_vxq": 1.22, "mirror_vcq": 0.91,
     "mirror_ohms": 1e4,
-    "dac_r0": 1.0, "dac_r1": 1.0, "dac_r2": 1.0, "dac_leak": 0.0,
+    "dac_r0": 1.0, "dac_r1": 1.0, "dac_r2": 1.0, "dac_leak": 0.0, "dac_drop": 0.2,
     "ring_f": 400e6, "ring_i": 216e-6, "ring_start": 3e-9, "ring_settle": 40e-9,
     "ring_wake_f": 440e6, "ring_wake_i": 300e-6,
     "ring_fmax": 900e6, "ring_b": 110e-6 * (1 / 400e6 - 1 / 900e6), "ring_excess": 0.1, "ring_tau": 10e-9,
@@ -34,8 +34,15 @@ BASE = {
 
 # running a deck on stand-ins
 
+class Printed(dict):
+    """The figures a deck printed, and whether it got as far as its end line."""
+    ended = False
+
+
 def standin_deck(deck, standins, params):
-    """The deck with its models and cells dropped, as signoff does, and the stand-ins in their place."""
+    """The deck with its models and cells dropped, as signoff does, and the stand-ins in their place.
+
+    A deck is named by its file in benches/blocks or by a path of its own."""
     with open(os.path.join(BENCHES, deck)) as handle:
         lines = handle.read().splitlines()
     body = [line for line in lines[1:] if not line.lower().startswith((".lib", ".include"))]
@@ -48,19 +55,25 @@ def standin_deck(deck, standins, params):
 
 
 def run_deck(tmp_path, deck, standins, timeout=60, **overrides):
-    """Runs the deck in plain ngspice and returns what it printed as name = value, values as text."""
+    """Runs the deck in plain ngspice and returns what it printed as name = value, values as text.
+
+    ended tells whether the deck printed its own end line, "vi_gain deck end" for vi_gain.sp."""
     assert shutil.which("ngspice"), "ngspice is not on the path"
     params = dict(BASE, **overrides)
-    path = tmp_path / deck
+    name = os.path.basename(deck)
+    path = tmp_path / name
     path.write_text(standin_deck(deck, standins + ["kit_standin.spice"], params))
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
                             text=True, timeout=timeout)
     (tmp_path / "ngspice.log").write_text(result.stdout + result.stderr)
-    printed = {}
+    printed = Printed()
+    end_line = os.path.splitext(name)[0] + " deck end"
     for line in result.stdout.splitlines():
         match = FIGURE.match(line)
         if match:
             printed[match.group(1)] = match.group(2)
+        elif line.strip() == end_line:
+            printed.ended = True
     return printed
 
 
@@ -77,11 +90,16 @@ def number(printed, name):
 
 
 def unprinted(printed, name):
-    """True when the deck gave no number for the figure."""
+    """True when the deck gave no number for the figure. Pair it with ran_to_end."""
     try:
         return not math.isfinite(float(printed.get(name, "")))
     except ValueError:
         return True
+
+
+def ran_to_end(printed):
+    """Fails unless the deck printed its end line, since a deck that stopped early prints nothing too."""
+    assert printed.ended, "the deck stopped before its end line"
 
 
 # vi_gain.sp
@@ -114,11 +132,13 @@ def test_vi_gain_wake(tmp_path, tau):
                    "because no sample is late and the time of the last late one defaults to zero")
 def test_vi_gain_wake_without_enable_prints_nothing(tmp_path):
     printed = run_deck(tmp_path, "vi_gain.sp", VI_GAIN, vi_enable_wired=0)
+    ran_to_end(printed)
     assert unprinted(printed, "wake_ns"), f"wake_ns = {printed.get('wake_ns')}"
 
 
 def test_vi_gain_unsolved_sweep_prints_nothing(tmp_path):
     printed = run_deck(tmp_path, "vi_gain.sp", ["vco_vi_shorted.spice", "vco_mirror.spice", "vco_dac.spice"])
+    ran_to_end(printed)
     for name in ("g_uav", "vbref_mv", "vbp_mv", "wake_ns"):
         assert unprinted(printed, name), f"{name} = {printed.get(name)}"
 
@@ -151,6 +171,7 @@ def test_dac_ratio_weights(tmp_path, weights, leak):
 
 def test_dac_ratio_unsolved_circuit_prints_nothing(tmp_path):
     printed = run_deck(tmp_path, "dac_ratio.sp", ["vco_vi_shorted.spice", "vco_mirror.spice", "vco_dac.spice"])
+    ran_to_end(printed)
     for name in ("b0_ratio", "b1_ratio", "b2_ratio", "unit_ua", "off_na"):
         assert unprinted(printed, name), f"{name} = {printed.get(name)}"
 
@@ -374,5 +395,155 @@ def test_ring_cap(tmp_path, freq, current):
 
 def test_ring_cap_stopped_prints_nothing(tmp_path):
     printed = run_deck(tmp_path, "ring_cap.sp", RING_CAP[:3] + ["vco_ring_stopped.spice", "vco_buf.spice"])
+    ran_to_end(printed)
     for name in ("freq_mhz", "iring_ua", "ibias_ua", "ceff_ff"):
         assert unprinted(printed, name), f"{name} = {printed.get(name)}"
+
+
+# vi_dac.sp
+
+VI_DAC = ["vco_vi.spice", "vco_dac.spice"]
+VI_DAC_FIGURES = (
+    "i_0v8_ua", "i_1v0_ua", "i_1v2_ua", "g_0v8_uav", "g_1v0_uav", "g_1v2_uav", "g_ratio",
+    "i_ref_ua", "i_sink_ua", "vbref_mv", "vsrc_mv",
+    *(f"dac_ua_code{code}" for code in range(8)), "dac_unit_ua",
+    "headroom_input_mv", "headroom_sink_mv", "headroom_dac_mv",
+    "pd_current_ua", "pd_vbref_mv", "wake_vbref_ns", "wake_iout_ns",
+)
+CONTROL_POINTS = {"0v8": 0.8, "1v0": 1.0, "1v2": 1.2}
+
+
+def vi_transfer(offset, slope, curvature):
+    """Output current in uA and gain in uA/V of the V-to-I stand-in at the three control points."""
+    figures = {}
+    for label, vctrl in CONTROL_POINTS.items():
+        x = vctrl - 1.0
+        figures[f"i_{label}_ua"] = (offset + slope * x + curvature * x ** 2) * 1e6
+        figures[f"g_{label}_uav"] = (slope + 2 * curvature * x) * 1e6
+    return figures
+
+
+# The ends sit 2 x 24 uA or 2 x 16 uA apart, so a swapped end, a swapped sign or a halved slope shows.
+@pytest.mark.parametrize("offset, slope", [(40e-6, 120e-6), (60e-6, -80e-6)])
+def test_vi_dac_linear_transfer(tmp_path, offset, slope):
+    printed = run_deck(tmp_path, "vi_dac.sp", VI_DAC, vi_i0=offset, vi_g=slope, vi_a=0.0)
+    for name, value in vi_transfer(offset, slope, 0.0).items():
+        assert number(printed, name) == pytest.approx(value, rel=1e-4), name
+    assert number(printed, "g_ratio") == pytest.approx(1.0, abs=1e-4)
+
+
+# The gain rises with vctrl for a positive curvature and falls for a negative one, so the
+# highest and lowest gain swap ends. Newton stops within its tolerance of the curved source, about
+# 150 uA/V^2 x (5 mV)^2 = 4 nA off, so the currents get 10 nA.
+@pytest.mark.parametrize("curvature", [150e-6, -150e-6])
+def test_vi_dac_curved_transfer(tmp_path, curvature):
+    slope = 147.5e-6
+    expected = vi_transfer(BASE["vi_i0"], slope, curvature)
+    ends = (expected["g_0v8_uav"], expected["g_1v2_uav"])
+    assert max(ends) / min(ends) > 2
+
+    printed = run_deck(tmp_path, "vi_dac.sp", VI_DAC, vi_g=slope, vi_a=curvature)
+    for name, value in expected.items():
+        tolerance = dict(abs=0.01) if name.startswith("i_") else dict(rel=1e-4)
+        assert number(printed, name) == pytest.approx(value, **tolerance), name
+    assert number(printed, "g_ratio") == pytest.approx(max(ends) / min(ends), rel=1e-4)
+
+
+def dac_current(code, ratios, leak):
+    """Current of the DAC stand-in in uA at a code, with vbref at its starting value."""
+    unit = 0.5 * BASE["nfet_kp"] * 4 * (BASE["vi_vbref"] - BASE["nfet_vt"]) ** 2
+    weight = sum(2 ** bit * ratios[bit] for bit in range(3) if code >> bit & 1)
+    return (unit * weight + leak) * 1e6
+
+
+# The bit weights are unequal, so a code read with its bits swapped shows. The deck takes the least
+# headroom of the seven units at code 7 with iout at 0.75 V, and the least sits on bit 0, 1 and 2 in
+# turn. A unit's drain falls dac_drop x its ratio below iout only while its bit is set.
+@pytest.mark.parametrize("ratios, leak, worst", [
+    ((1.03, 0.995, 0.97), 50e-9, 0),
+    ((0.97, 1.02, 0.995), 0.0, 1),
+    ((0.97, 0.995, 1.03), 0.0, 2),
+])
+def test_vi_dac_band_dac(tmp_path, ratios, leak, worst):
+    margins = [0.75 - BASE["dac_drop"] * ratio - (BASE["vi_vbref"] - BASE["nfet_vt"]) for ratio in ratios]
+    assert margins.index(min(margins)) == worst
+    assert sorted(margins)[1] - min(margins) > 4e-3
+
+    printed = run_deck(tmp_path, "vi_dac.sp", VI_DAC, dac_r0=ratios[0], dac_r1=ratios[1], dac_r2=ratios[2],
+                       dac_leak=leak)
+    for code in range(8):
+        assert number(printed, f"dac_ua_code{code}") == pytest.approx(dac_current(code, ratios, leak), abs=1e-4)
+    assert number(printed, "dac_unit_ua") == pytest.approx(dac_current(7, ratios, leak) / 7, abs=1e-4)
+    assert number(printed, "headroom_dac_mv") == pytest.approx(min(margins) * 1e3, abs=0.5)
+
+
+def test_vi_dac_unsolved_circuit_prints_nothing(tmp_path):
+    printed = run_deck(tmp_path, "vi_dac.sp", ["vco_vi_shorted.spice", "vco_dac.spice"])
+    ran_to_end(printed)
+    for name in VI_DAC_FIGURES:
+        assert unprinted(printed, name), f"{name} = {printed.get(name)}"
+
+
+def test_vi_dac_unread_probes_print_nothing(tmp_path):
+    # The V-to-I stand-in has none of the probed devices, and the DAC copy written here lacks xu6.
+    with open(os.path.join(STANDINS, "vco_dac.spice")) as handle:
+        lines = handle.read().splitlines()
+    kept = [line for line in lines if not line.startswith("xu6 ")]
+    assert len(kept) == len(lines) - 1
+    standin = tmp_path / "vco_dac_without_xu6.spice"
+    standin.write_text("\n".join(kept) + "\n")
+
+    printed = run_deck(tmp_path, "vi_dac.sp", ["vco_vi.spice", str(standin)])
+    ran_to_end(printed)
+    number(printed, "dac_ua_code7")
+    for name in ("i_ref_ua", "i_sink_ua", "vsrc_mv", "headroom_input_mv", "headroom_sink_mv", "headroom_dac_mv"):
+        assert unprinted(printed, name), f"{name} = {printed.get(name)}"
+
+
+@pytest.mark.xfail(strict=True, reason="vi_dac.sp prints wake_vbref_ns = -200 and wake_iout_ns = -200 for a "
+                   "block that ignores en, for the same reason as wake_ns of vi_gain.sp")
+def test_vi_dac_wake_without_enable_prints_nothing(tmp_path):
+    printed = run_deck(tmp_path, "vi_dac.sp", VI_DAC, vi_enable_wired=0, vi_vbref_slope=0.0)
+    ran_to_end(printed)
+    for name in ("wake_vbref_ns", "wake_iout_ns"):
+        assert unprinted(printed, name), f"{name} = {printed.get(name)}"
+
+
+# decks that stop early
+
+BLOCK_DECKS = {"vi_gain.sp": VI_GAIN, "dac_ratio.sp": DAC_RATIO, "ring_cap.sp": RING_CAP, "vi_dac.sp": VI_DAC}
+
+
+@pytest.mark.parametrize("deck", sorted(BLOCK_DECKS))
+def test_cut_deck_is_reported_stopped(tmp_path, deck):
+    # ngspice warns of the missing .endc, runs the half that is left and still exits with 0.
+    with open(os.path.join(BENCHES, deck)) as handle:
+        lines = handle.read().splitlines()
+    start, stop = lines.index(".control"), lines.index(".endc")
+    cut = tmp_path / deck
+    cut.write_text("\n".join(lines[:(start + stop) // 2]) + "\n")
+    for folder in ("whole", "cut"):
+        (tmp_path / folder).mkdir()
+
+    whole = run_deck(tmp_path / "whole", deck, BLOCK_DECKS[deck])
+    ran_to_end(whole)
+    printed = run_deck(tmp_path / "cut", str(cut), BLOCK_DECKS[deck])
+    assert not printed.ended
+    assert set(printed) < set(whole)
+
+
+@pytest.mark.parametrize("deck", sorted(BLOCK_DECKS))
+def test_aborted_deck_is_reported_stopped(tmp_path, deck):
+    # A V-to-I stand-in that names an undefined cell stops ngspice before the control section, so
+    # every figure is left unprinted, as for an unsolved circuit.
+    with open(os.path.join(STANDINS, "vco_vi.spice")) as handle:
+        text = handle.read()
+    standin = tmp_path / "vco_vi_undefined_cell.spice"
+    standin.write_text(text.replace(".ends vco_vi", "xspare vdd vss vco_spare\n.ends vco_vi"))
+
+    standins = [str(standin) if name == "vco_vi.spice" else name for name in BLOCK_DECKS[deck]]
+    assert str(standin) in standins
+
+    printed = run_deck(tmp_path, deck, standins)
+    assert printed == {}
+    assert not printed.ended

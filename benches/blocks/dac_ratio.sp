@@ -58,6 +58,7 @@ echo "b1_ratio = $&b1_ratio"
 echo "b2_ratio = $&b2_ratio"
 echo "unit_ua = $&unit_ua"
 echo "off_na = $&off_na"
+echo "dac_ratio deck end"
 .endc
 
 .end

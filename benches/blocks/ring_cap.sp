@@ -64,6 +64,7 @@ let iring_ua = -iavg * 1e6
 let ibias_ua = abs(ibias) * 1e6
 let ceff_ff = (-iavg) / (20 / (tstop - tstart) * supply) * 1e15
 print freq_mhz iring_ua ibias_ua ceff_ff
+echo "ring_cap deck end"
 .endc
 
 .end

@@ -81,30 +81,44 @@ let unit = idac/7
 echo "dac_unit_ua = $&unit"
 
 * headroom at 1.2 V control, code 7, mirror input at 0.75 V
+* A device probe still reads after a failed op, so the margins are printed only when this op's own
+* plot holds v(iout), the earlier plots having been dropped. A device that can't be probed keeps its
+* -1e30, which holds back the least margin of its group.
 alter vctrlsrc dc = 1.2
 alter vmirror dc = 0.75
+destroy all
+let solved = 0
 op
-let hin = 1e3*vsup
-let hin = min(hin, (@m.xvi.xin1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvi.xin1.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3)
-let hin = min(hin, (@m.xvi.xin2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvi.xin2.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3)
-let hin = min(hin, (@m.xvi.xin3.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvi.xin3.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3)
-let hin = min(hin, (@m.xvi.xin4.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvi.xin4.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3)
-let hin = min(hin, (@m.xvi.xin5.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvi.xin5.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3)
-let hin = min(hin, (@m.xvi.xin6.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvi.xin6.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3)
-let hin = min(hin, (@m.xvi.xin7.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvi.xin7.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3)
-let hin = min(hin, (@m.xvi.xin8.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvi.xin8.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3)
+let solved = length(v(iout))
+let hin = -1e30*unitvec(8)
+let hin[0] = (@m.xvi.xin1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvi.xin1.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
+let hin[1] = (@m.xvi.xin2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvi.xin2.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
+let hin[2] = (@m.xvi.xin3.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvi.xin3.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
+let hin[3] = (@m.xvi.xin4.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvi.xin4.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
+let hin[4] = (@m.xvi.xin5.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvi.xin5.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
+let hin[5] = (@m.xvi.xin6.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvi.xin6.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
+let hin[6] = (@m.xvi.xin7.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvi.xin7.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
+let hin[7] = (@m.xvi.xin8.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvi.xin8.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
 let hsink = (@m.xvi.xsink.msky130_fd_pr__nfet_01v8[vds] - @m.xvi.xsink.msky130_fd_pr__nfet_01v8[vdsat])*1e3
-let hdac = 1e3*vsup
-let hdac = min(hdac, (@m.xdac.xu0.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xu0.msky130_fd_pr__nfet_01v8[vdsat])*1e3)
-let hdac = min(hdac, (@m.xdac.xu1.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xu1.msky130_fd_pr__nfet_01v8[vdsat])*1e3)
-let hdac = min(hdac, (@m.xdac.xu2.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xu2.msky130_fd_pr__nfet_01v8[vdsat])*1e3)
-let hdac = min(hdac, (@m.xdac.xu3.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xu3.msky130_fd_pr__nfet_01v8[vdsat])*1e3)
-let hdac = min(hdac, (@m.xdac.xu4.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xu4.msky130_fd_pr__nfet_01v8[vdsat])*1e3)
-let hdac = min(hdac, (@m.xdac.xu5.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xu5.msky130_fd_pr__nfet_01v8[vdsat])*1e3)
-let hdac = min(hdac, (@m.xdac.xu6.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xu6.msky130_fd_pr__nfet_01v8[vdsat])*1e3)
-echo "headroom_input_mv = $&hin"
-echo "headroom_sink_mv = $&hsink"
-echo "headroom_dac_mv = $&hdac"
+let hdac = -1e30*unitvec(7)
+let hdac[0] = (@m.xdac.xu0.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xu0.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+let hdac[1] = (@m.xdac.xu1.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xu1.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+let hdac[2] = (@m.xdac.xu2.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xu2.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+let hdac[3] = (@m.xdac.xu3.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xu3.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+let hdac[4] = (@m.xdac.xu4.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xu4.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+let hdac[5] = (@m.xdac.xu5.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xu5.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+let hdac[6] = (@m.xdac.xu6.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xu6.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+if solved > 0
+  if vecmin(hin) > -1e29
+    let hin_min = vecmin(hin)
+    echo "headroom_input_mv = $&hin_min"
+  end
+  echo "headroom_sink_mv = $&hsink"
+  if vecmin(hdac) > -1e29
+    let hdac_min = vecmin(hdac)
+    echo "headroom_dac_mv = $&hdac_min"
+  end
+end
 
 * power-down, code 7, mirror input pulled to the supply
 * The leakage is summed over vsupply and vmirror because both stand for vdd in the core.
@@ -132,6 +146,7 @@ let twv = (vecmax(time*vlate) - 200e-9)*1e9
 let twi = (vecmax(time*ilate) - 200e-9)*1e9
 echo "wake_vbref_ns = $&twv"
 echo "wake_iout_ns = $&twi"
+echo "vi_dac deck end"
 .endc
 
 .end

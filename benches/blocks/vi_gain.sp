@@ -53,6 +53,7 @@ let ifinal = i(vreturn)[last]
 let late = abs(i(vreturn) / ifinal - 1) gt 0.01
 let wake = (vecmax(time * late) - 10e-9) * 1e9
 echo "wake_ns = $&wake"
+echo "vi_gain deck end"
 .endc
 
 .end
