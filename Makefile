@@ -161,3 +161,24 @@ PYTHON_EXE ?= python3
 
 pictures: layout
 	$(PYTHON_EXE) doc/layout_pictures.py
+
+# band plan over the grid, outside CI: the plan bench (benches/blocks/plan.sp) at the three sign-off
+# corners and the 22 crossings, each point's figures into build/band_plan/figures/POINT.txt, then
+# the matrix of PLAN from benches/band_plan.py. A point whose bench fails leaves no figures file,
+# and the script then stops on the missing point.
+PLAN ?= benches/plans/chosen.toml
+PLAN_POINTS := tt_1v80_27c ss_1v62_m20c ff_1v98_85c $(CROSSINGS)
+PLAN_DIR := build/band_plan
+PLAN_JOBS ?= 6
+
+.PHONY: band-plan band-plan-figures
+
+band-plan: band-plan-figures
+	$(PYTHON) benches/band_plan.py $(PLAN) $(PLAN_DIR)/figures
+
+band-plan-figures: build
+	rm -rf $(PLAN_DIR)
+	mkdir -p $(PLAN_DIR)/figures
+	echo $(PLAN_POINTS) | tr ' ' '\n' | xargs -P $(PLAN_JOBS) -I{} sh -c \
+		'signoff sim benches/crossings.toml plan --corner {} --samples 0 -j 1 --out $(PLAN_DIR)/{} --schematic \
+		> $(PLAN_DIR)/{}.log 2>&1 && grep -E "^[a-z_0-9]+ = " $(PLAN_DIR)/{}/spec/plan/{}/run.log > $(PLAN_DIR)/figures/{}.txt'
