@@ -17,7 +17,7 @@ cwenb enb vss 20f
 xvi vdd vss vctrl en enb vbp vbref vco_vi
 xdac vss vbref b0 b1 b2 vbp vco_dac
 xmirror vdd vss vbref vbp vbpc vbn en enb vco_mirror
-xring vdd vss vbp vbpc vbn en ring_out vco_ring
+xring vdd vss vbp vbn en ring_out vco_ring
 xbuf vdd vss ring_out en clk_out vco_buf
 
 .ends vco_core

@@ -3,29 +3,26 @@
 .subckt vco_mirror vdd vss vbref vbp vbpc vbn en enb
 
 * input mirror, gate on vbp below the cascode
-* W=40 as the ring starver, so the copy is 1:1
-xm x vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-* cascode, same as the ring cascode
-xc vbp vbpc x vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* W=48 against the ring starver's 40 sets the band plan's ratio of 0.83 (benches/band_plan.py),
+* which puts 400 MHz inside codes 0 to 7 at every point of the grid with no band offset.
+xm x vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+* cascode at the mirror device's width, so its V_DSAT is small
+xc vbp vbpc x vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 
 * cascode gate bias from vbref
 * sink as the reference diode, about 10 uA
 xbsink vbpc vbref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* long diode, which keeps the cascode in saturation at ss only; at tt and ff it is in triode
-xbdiode vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* band offset, one unit copy of vbref at the mirror input
-* With the drawn ring the crossings need about one code more than the DAC gives at its slow
-* end, so a fixed unit moves every band down by one code and the search ends inside codes 0
-* to 7 at every crossing.
-xoff vbp vbref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* An lvt diode at the cascode's length follows the cascode's threshold. Hot, a pfet_01v8_lvt
+* mirror device has less V_SG than its own V_DSAT and the cascode's together, so no bias gives
+* both 50 mV there; this size splits the shortfall between the two.
+xbdiode vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * half copy into the vbn diode
-* Half the ring NMOS starver width at the same length. The vbn diode's own flicker noise sets most
-* of the noise on vbn, and a half copy halves its share in the starvers against a quarter copy,
-* for about 35 uA more supply current at 135 uA.
+* 20/48 of the input is half the ring current, and the ring NMOS starver is twice the vbn diode.
+* The vbn diode's own flicker noise sets most of the noise on vbn, and a half copy halves its
+* share in the starvers against a quarter copy.
 xmq xq vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=3.625 pd=21.16 ps=26.45
-xcq vbn vbpc xq vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcq vbn vbpc xq vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=3.625 pd=21.16 ps=26.45
 xdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * power-down switches, regular threshold

@@ -2,7 +2,6 @@
 
 # device sizes, total width over fingers as in cells/vco_ring.spice
 set ps_w 40;   set ps_l 0.5;  set ps_nf 8
-set pc_w 10;   set pc_l 0.35; set pc_nf 2
 set pi_w 9;    set pi_l 0.35; set pi_nf 2
 set ni_w 3;    set ni_l 0.15
 set ne_w 3;    set ne_l 0.15
@@ -155,7 +154,6 @@ proc odd_stripes {nf} { set s {}; for {set j 1} {$j <= $nf} {incr j 2} { lappend
 # probe the ring sizes that set the stage pitch and the row heights
 foreach {probe type w l nf topc botc} [list \
     ps $pfet_lvt $ps_w $ps_l $ps_nf 0 1 \
-    pc $pfet_lvt $pc_w $pc_l $pc_nf 0 1 \
     pi $pfet_lvt $pi_w $pi_l $pi_nf 0 1 \
     ni $nfet $ni_w $ni_l 1 1 0 \
     ns $nfet $ns_w $ns_l $ns_nf 1 0] {
@@ -169,12 +167,11 @@ proc ring {probe key} { global size; return [dict get $size($probe) $key] }
 # neighbouring devices are kept apart and joined in li, because Magic
 # refuses contact rows of two subcells that partly overlap.
 set y_ps 0.0
-set y_pc [expr {$y_ps - [ring ps ringy] - $ring_gap - [ring pc ringy]}]
-set y_pi [expr {$y_pc - [ring pc ringy] - $ring_gap - [ring pi ringy]}]
+set y_pi [expr {$y_ps - [ring ps ringy] - $ring_gap - [ring pi ringy]}]
 set y_ni [expr {$y_pi - [ring pi ringy] - $gap_pn - [ring ni ringy]}]
 set y_ns [expr {$y_ni - [ring ni ringy] - $rail_band - [ring ns ringy]}]
 # the widest of the starvers and the rows with a pull slot beside them
-set half [expr {max([ring ps ringx], [ring pc ringx], [ring ns ringx], \
+set half [expr {max([ring ps ringx], [ring ns ringx], \
     [ring pi ringx] + $ring_gap + 1.58, [ring ni ringx] + $ring_gap + 2.1)}]
 set pitch [expr {2.0 * $half + $ring_gap}]
 
@@ -199,24 +196,21 @@ proc bridge_h {y x0 x1} { hwire li $x0 $x1 $y 0.17 }
 # (pull-down on enb) or up (pull-up on en). Node wiring is the same in
 # every stage, only the pull device under it changes.
 proc stage {index x extra} {
-    global ps_w ps_l ps_nf pc_w pc_l pc_nf pi_w pi_l pi_nf ni_w ni_l ne_w ne_l
+    global ps_w ps_l ps_nf pi_w pi_l pi_nf ni_w ni_l ne_w ne_l
     global ns_w ns_l ns_nf pull_w pull_l pfet pfet_lvt nfet ring_gap wire2
-    global y_ps y_pc y_pi y_ni y_ns y_en y_enb stub_top stub_bottom stub_width
+    global y_ps y_pi y_ni y_ns y_en y_enb stub_top stub_bottom stub_width
     global out_offset in_offset
 
     set ps [device xps$index $pfet_lvt $ps_w $ps_l $ps_nf 0 1 $x $y_ps]
-    set pc [device xpc$index $pfet_lvt $pc_w $pc_l $pc_nf 0 1 $x $y_pc]
     set pi [device xpi$index $pfet_lvt $pi_w $pi_l $pi_nf 0 1 $x $y_pi]
     set ni [device xni$index $nfet $ni_w $ni_l 1 1 0 $x $y_ni]
     set ns [device xns$index $nfet $ns_w $ns_l $ns_nf 1 0 $x $y_ns]
 
     # well ties from ring to ring
-    foreach {upper lower} [list $ps $pc $pc $pi] {
-        set y0 [expr {[dict get $upper y] - [dict get $upper ringy]}]
-        set y1 [expr {[dict get $lower y] + [dict get $lower ringy]}]
-        bridge_v [expr {$x - 0.9}] $y0 $y1
-        bridge_v [expr {$x + 0.9}] $y0 $y1
-    }
+    set y0 [expr {$y_ps - [dict get $ps ringy]}]
+    set y1 [expr {$y_pi + [dict get $pi ringy]}]
+    bridge_v [expr {$x - 0.9}] $y0 $y1
+    bridge_v [expr {$x + 0.9}] $y0 $y1
     bridge_v [expr {$x - 0.5}] [expr {$y_ni - [dict get $ni ringy]}] \
         [expr {$y_ns + [dict get $ns ringy]}]
 
@@ -231,21 +225,13 @@ proc stage {index x extra} {
     via1 $tap $bar h h
     via2 $tap $bar h
 
-    # cascode, sa on the outer stripes, sp in the middle
-    set sa_pc [expr {[stripe_top $pc] - 0.4}]
-    set sp_pc [expr {[stripe_bottom $pc] + 0.4}]
-    strap $pc [even_stripes $pc_nf] $sa_pc
-    strap $pc [odd_stripes $pc_nf] $sp_pc
-    vwire m2 $x $sa_ps $sa_pc $wire2
-    set bar [gate_bar $pc -1 [expr {$x - 1.75}]]
-    via1 [expr {$x - 1.6}] $bar h h
-    via2 [expr {$x - 1.6}] $bar h
-
-    # inverter PMOS, source sp in the middle, drains n outside
-    set sp_pi [expr {[stripe_top $pi] - 0.4}]
+    # inverter PMOS, source sa in the middle, drains n outside
+    # Keep sa to the one middle via and a straight drop from the starver
+    # strap. Its charge is dumped onto n at every edge.
+    set sa_pi [expr {[stripe_top $pi] - 0.4}]
     set n_pi [expr {[stripe_bottom $pi] + 0.4}]
-    strap $pi [odd_stripes $pi_nf] $sp_pi
-    vwire m2 $x $sp_pc $sp_pi $wire2
+    strap $pi [odd_stripes $pi_nf] $sa_pi
+    vwire m2 $x $sa_ps $sa_pi $wire2
     set in_x [expr {$x + $in_offset}]
     set out_x [expr {$x + $out_offset}]
     set in_pi [gate_bar $pi -1 "" [expr {$in_x + 0.2}]]
@@ -401,9 +387,8 @@ for {set c 0} {$c < 5} {incr c} {
 # bias and enable rails on m3
 set rails [dict create \
     vbp [expr {$y_ps + [ring ps yc] - [ring ps fw] / 2.0 - [ring ps polycont]}] \
-    vbpc [expr {$y_pc + [ring pc yc] - [ring pc fw] / 2.0 - [ring pc polycont]}] \
     vbn [expr {$y_ns + [ring ns yc] + [ring ns fw] / 2.0 + [ring ns polycont]}]]
-foreach net {vbp vbpc vbn} {
+foreach net {vbp vbn} {
     hwire m3 $left [expr {4 * $pitch + 2.0}] [dict get $rails $net] $rail_width
 }
 hwire m3 $left [expr {$en_x + 0.2}] $y_en 0.5
@@ -418,7 +403,6 @@ proc port_label {name layer x y} {
 port_label vdd metal1 [expr {$left + 0.3}] [expr {$vdd_ring + $supply_width / 2.0}]
 port_label vss metal1 [expr {$left + 0.3}] [expr {$vss_ring - $supply_width / 2.0}]
 port_label vbp metal3 [expr {$left + 0.3}] [dict get $rails vbp]
-port_label vbpc metal3 [expr {$left + 0.3}] [dict get $rails vbpc]
 port_label vbn metal3 [expr {$left + 0.3}] [dict get $rails vbn]
 port_label en metal3 [expr {$left + 0.3}] $y_en
 port_label out metal3 [expr {$x_of(5) + $out_offset}] [expr {$stub_bottom + 0.2}]

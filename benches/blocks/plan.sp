@@ -1,9 +1,9 @@
 VCO band-plan figures: ring frequency against bias current, V-to-I current and band currents
 * Run through signoff sim at each point of the grid. benches/band_plan.py reads what it prints.
 * The first chain runs the mirror, ring and buffer on an ideal current at the mirror input, and
-* reads the ring's law against the mirror input device's current, so the band offset is inside it
-* and the mirror's own ratio too. The second holds the mirror input node with the real
-* mirror and reads the V-to-I, one DAC unit and the band offset at 0.8, 1.0 and 1.2 V control.
+* reads the ring's law against the mirror input device's current, so the mirror's own ratio is
+* inside it. The second holds the mirror input node with the real
+* mirror and reads the V-to-I at 0.8, 1.0 and 1.2 V control and one DAC unit at 1.0 V.
 
 .param vdd=1.8
 .param iin=100u
@@ -34,7 +34,7 @@ xinsw vbp en sink 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=1
 iin sink 0 pwl(0 0 {ton} 0 {ton+100p} {iin})
 
 xmir vdd 0 vbref vbp vbpc vbn en enb vco_mirror
-xring vdd 0 vbp vbpc vbn en ring vco_ring
+xring vdd 0 vbp vbn en ring vco_ring
 xbuf vdd 0 ring en clk vco_buf
 
 * divider input, two flip-flop clocks and 20 fF of wire
@@ -62,15 +62,15 @@ set num_threads=1
 
 * currents span code 0 at 0.8 V to code 7 at 1.2 V at every point of the grid
 let currents = vector(9)
-let currents[0] = 15e-6
-let currents[1] = 30e-6
-let currents[2] = 45e-6
-let currents[3] = 65e-6
-let currents[4] = 90e-6
-let currents[5] = 120e-6
-let currents[6] = 155e-6
-let currents[7] = 195e-6
-let currents[8] = 240e-6
+let currents[0] = 22e-6
+let currents[1] = 35e-6
+let currents[2] = 50e-6
+let currents[3] = 70e-6
+let currents[4] = 95e-6
+let currents[5] = 125e-6
+let currents[6] = 160e-6
+let currents[7] = 205e-6
+let currents[8] = 270e-6
 let freqs = vector(9) * 0 - 1e30
 let mirror = vector(9) * 0 - 1e30
 let index = 0
@@ -79,17 +79,15 @@ let value = 0
 let half = 0
 
 * the second chain first, while it is the only circuit that has run
-save i(vvimeter) i(vdacmeter) @m.xmir2.xoff.msky130_fd_pr__nfet_01v8[id]
+save i(vvimeter) i(vdacmeter)
 dc vctrl2 0.8 1.2 0.2
 let vi = i(vvimeter)
 let unit = i(vdacmeter)
-let offset = @m.xmir2.xoff.msky130_fd_pr__nfet_01v8[id]
 let vi_0v8_ua = 1e6 * vi[0]
 let vi_1v0_ua = 1e6 * vi[1]
 let vi_1v2_ua = 1e6 * vi[2]
 let unit_ua = 1e6 * unit[1]
-let offset_ua = 1e6 * offset[1]
-print vi_0v8_ua vi_1v0_ua vi_1v2_ua unit_ua offset_ua
+print vi_0v8_ua vi_1v0_ua vi_1v2_ua unit_ua
 
 * frequency at nine bias points, each started from power-down
 while index < 9
@@ -97,7 +95,7 @@ while index < 9
   alterparam iin = $&value
   reset
   save v(clk) v(vdd) @m.xmir.xm.msky130_fd_pr__pfet_01v8_lvt[id]
-  tran 20p 300n
+  tran 20p 340n
   let half = v(vdd)[0] / 2
   unlet tstart tstop imirror
   meas tran tstart when v(clk)=$&half rise=1 td=100n

@@ -37,7 +37,7 @@ iin sink 0 pwl(0 0 {ton} 0 {ton+100p} {iin})
 
 * blocks under test
 xmir vdd 0 vbref vbp vbpc vbn en enb vco_mirror
-xring vdd 0 vbp vbpc vbn en ring vco_ring
+xring vdd 0 vbp vbn en ring vco_ring
 xbuf vdd 0 ring en clk vco_buf
 
 * divider input, two flip-flop clocks and 20 fF of wire
@@ -61,7 +61,7 @@ vinput vbp2 input2 0
 xvi2 vdd2 0 vctrl2 en2 enb2 input2 vbref2 vco_vi
 xdac2 0 vbref2 b0 b1 b2 input2 vco_dac
 xmir2 vdd2 0 vbref2 vbp2 vbpc2 vbn2 en2 enb2 vco_mirror
-xring2 vdd2 0 vbp2 vbpc2 vbn2 en2 ring2 vco_ring
+xring2 vdd2 0 vbp2 vbn2 en2 ring2 vco_ring
 xbuf2 vdd2 0 ring2 en2 clk2 vco_buf
 xff3 clk2 0 0 0 vddl vddl q3 sky130_fd_sc_hd__dfxtp_1
 xff4 clk2 0 0 0 vddl vddl q4 sky130_fd_sc_hd__dfxtp_1

@@ -37,7 +37,7 @@ rb2 b2_drive b2 100
 xvi vdd 0 vctrl en enb vbp vbref vco_vi
 xdac 0 vbref b0 b1 b2 vbp vco_dac
 xmirror vdd 0 vbref vbp vbpc vbn en enb vco_mirror
-xring vdd_ring 0 vbp vbpc vbn en ring vco_ring
+xring vdd_ring 0 vbp vbn en ring vco_ring
 xbuf vdd 0 ring en clk vco_buf
 
 * divider input, two flip-flop clock pins and 20 fF of wire
