@@ -21,13 +21,14 @@ BASE = {
     "nfet_kp": 100e-6, "nfet_vt": 0.4, "pfet_kp": 10e-6, "pfet_vt": 0.4,
     "vi_i0": 60e-6, "vi_g": 147.5e-6, "vi_a": 0.0, "vi_tau": 5e-9, "vi_enable_wired": 1,
     "vi_vbref": 0.55, "vi_vbref_slope": 0.25e6, "vi_iref": 20e-6,
+    "vi_src": 0.5, "vi_finger_drop": 0.02, "vi_finger_step": 0.01, "vi_worst_finger": 3,
     "mirror_drop": 0.8, "mirror_vx": 1.3, "mirror_vbpc": 0.75, "mirror_vxq": 1.22, "mirror_vcq": 0.91,
     "mirror_ohms": 1e4,
     "dac_r0": 1.0, "dac_r1": 1.0, "dac_r2": 1.0, "dac_leak": 0.0, "dac_drop": 0.2,
     "ring_f": 400e6, "ring_i": 216e-6, "ring_start": 3e-9, "ring_settle": 40e-9,
     "ring_wake_f": 440e6, "ring_wake_i": 300e-6,
     "ring_fmax": 900e6, "ring_b": 110e-6 * (1 / 400e6 - 1 / 900e6), "ring_excess": 0.1, "ring_tau": 10e-9,
-    "ring_ceff": 300e-15, "ring_hr_ps": 0.023, "ring_hr_pc": -0.22, "ring_hr_ns": 0.08, "ring_hr_swing": 0.05,
+    "ring_ceff": 300e-15, "ring_hr_ps": 0.023, "ring_hr_ns": 0.08, "ring_hr_swing": 0.05,
     "buf_i": 100e-6, "buf_leak": 20e-9,
 }
 
@@ -273,28 +274,43 @@ def test_ring_code7(tmp_path, overrides):
 
 
 def headroom_expected(params):
-    """V_DS - V_DSAT in mV of the seven probed devices at the bias points of the stand-ins."""
+    """V_DS - V_DSAT in mV of the probed devices at the bias points of the stand-ins, vbref held still.
+
+    The mirror input sits at vdd - mirror_drop and the control at 1.2 V. For the square-law nfet
+    stand-in the margin is v(d) - v(g) + nfet_vt, whatever the source."""
     drop, vt, swing = params["mirror_drop"], params["pfet_vt"], params["ring_hr_swing"]
     vx, vxq, vbpc = params["mirror_vx"], params["mirror_vxq"], params["mirror_vbpc"]
+    vbp, vbref, nvt = VDD - drop, params["vi_vbref"], params["nfet_vt"]
+    fingers = [vbp - params["vi_finger_drop"]
+               - params["vi_finger_step"] * ((finger + 7 - params["vi_worst_finger"]) % 8) - 1.2 + nvt
+               for finger in range(1, 9)]
+    units = [vbp - params["dac_drop"] * params[f"dac_r{bit}"] - vbref + nvt for bit in (0, 1, 1, 2, 2, 2, 2)]
     volts = {
         "hr_mirror_mv": (VDD - vx) - (drop - vt),
         "hr_cascode_mv": (vx - (VDD - drop)) - (vx - vbpc - vt),
         "hr_qmirror_mv": (VDD - vxq) - (drop - vt),
         "hr_qcascode_mv": (vxq - params["mirror_vcq"]) - (vxq - vbpc - vt),
         "hr_pstarver_mv": params["ring_hr_ps"] + swing,
-        "hr_pcascode_mv": params["ring_hr_pc"] + swing,
         "hr_nstarver_mv": params["ring_hr_ns"] - swing,
+        "hr_input_mv": min(fingers),
+        "hr_sink_mv": params["vi_src"] - vbref + nvt,
+        "hr_dac_mv": min(units),
     }
     return {name: value * 1e3 for name, value in volts.items()}
 
 
-# The ring stand-in swings each margin by 50 mV in step with n3, so a device read on the wrong
-# edge is 100 mV off. The least figure sits first, last and twice in between.
+# The ring stand-in swings each starver margin by 50 mV in step with n3, so a starver read on the
+# wrong edge is 100 mV off. The least figure sits first, last and four times in between. The worst
+# input finger moves from the first to the last and the worst DAC unit from bit 0 to bit 2, so a
+# deck that reads one finger or unit only, or the greatest, is off by 10 mV or more.
 @pytest.mark.parametrize("least, overrides", [
-    ("hr_mirror_mv", dict(mirror_vx=1.33, ring_hr_ps=0.073, ring_hr_pc=0.16, ring_hr_ns=0.18)),
-    ("hr_qcascode_mv", dict(mirror_vx=1.28, mirror_vxq=1.3, mirror_vcq=1.25, ring_hr_pc=-0.07)),
-    ("hr_pcascode_mv", dict()),
-    ("hr_nstarver_mv", dict(ring_hr_pc=0.0, ring_hr_ns=0.03)),
+    ("hr_mirror_mv", dict(mirror_vx=1.33, ring_hr_ps=0.073, ring_hr_ns=0.18, vi_worst_finger=1,
+                          dac_r0=1.03, dac_r1=0.995, dac_r2=0.97)),
+    ("hr_qcascode_mv", dict(mirror_vx=1.28, mirror_vxq=1.3, mirror_vcq=1.25, vi_worst_finger=8)),
+    ("hr_nstarver_mv", dict(dac_r0=0.97, dac_r1=1.02, dac_r2=0.995)),
+    ("hr_input_mv", dict(vi_finger_drop=0.15, vi_worst_finger=5)),
+    ("hr_sink_mv", dict(vi_src=0.1, vi_worst_finger=7, dac_r0=0.97, dac_r1=1.02, dac_r2=0.995)),
+    ("hr_dac_mv", dict(dac_drop=0.82, dac_r0=0.97, dac_r1=0.995, dac_r2=1.03, vi_worst_finger=2)),
 ])
 def test_ring_headroom(tmp_path, least, overrides):
     expected = headroom_expected(dict(BASE, **overrides))
@@ -302,7 +318,8 @@ def test_ring_headroom(tmp_path, least, overrides):
     values = sorted(expected.values())
     assert min(b - a for a, b in zip(values, values[1:])) > 5
 
-    printed = run_deck(tmp_path, "ring.sp", RING, **overrides)
+    printed = run_deck(tmp_path, "ring.sp", RING, vi_vbref_slope=0.0, **overrides)
+    ran_to_end(printed)
     for name, value in expected.items():
         assert number(printed, name) == pytest.approx(value, abs=0.5), name
     assert number(printed, "hr_min_mv") == pytest.approx(expected[least], abs=0.5)
@@ -319,20 +336,23 @@ def stopped_ring(tmp_path_factory):
 
 
 def test_ring_stopped_prints_no_frequency(stopped_ring):
+    ran_to_end(stopped_ring)
     for name in ("f80_mhz", "f110_mhz", "f135_mhz", "f160_mhz", "fmax_mhz", "gain110_mhz_per_ua",
                  "ring_gain_ratio", "supply110_ua", "duty_pct"):
         assert unprinted(stopped_ring, name), f"{name} = {stopped_ring.get(name)}"
 
 
 def test_ring_stopped_prints_no_wake(stopped_ring):
+    ran_to_end(stopped_ring)
     assert unprinted(stopped_ring, "wake_ns"), f"wake_ns = {stopped_ring.get('wake_ns')}"
 
 
 HEADROOM = ("hr_mirror_mv", "hr_cascode_mv", "hr_qmirror_mv", "hr_qcascode_mv", "hr_pstarver_mv",
-            "hr_pcascode_mv", "hr_nstarver_mv", "hr_min_mv")
+            "hr_nstarver_mv", "hr_input_mv", "hr_sink_mv", "hr_dac_mv", "hr_min_mv")
 
 
 def test_ring_stopped_prints_no_headroom(stopped_ring):
+    ran_to_end(stopped_ring)
     for name in HEADROOM:
         assert unprinted(stopped_ring, name), f"{name} = {stopped_ring.get(name)}"
 
@@ -351,29 +371,39 @@ def dead_vi(tmp_path_factory):
 @pytest.mark.parametrize("case", ["stopped_ring", "dead_vi"])
 def test_ring_prints_no_code7(case, request):
     printed = request.getfixturevalue(case)
+    ran_to_end(printed)
     for name in ("f_code7_mhz", "i_code7_ua"):
         assert unprinted(printed, name), f"{name} = {printed.get(name)}"
 
 
-@pytest.fixture(scope="module")
-def ring_without_cascode(tmp_path_factory):
-    # The biased stand-in with xpc3 taken out, written next to the run.
-    folder = tmp_path_factory.mktemp("no_cascode")
-    with open(os.path.join(STANDINS, "vco_ring_biased.spice")) as handle:
+def standin_without(folder, standin, prefixes, count):
+    """A copy of a stand-in, written to the folder, without the lines that start with the prefixes."""
+    with open(os.path.join(STANDINS, standin)) as handle:
         lines = handle.read().splitlines()
-    kept = [line for line in lines if not line.startswith("xpc3 ")]
-    assert len(kept) == len(lines) - 1
-    standin = folder / "vco_ring_no_cascode.spice"
-    standin.write_text("\n".join(kept) + "\n")
-    printed = run_deck(folder, "ring.sp", ["vco_vi.spice", "vco_dac.spice", "vco_mirror.spice", str(standin),
-                                           "vco_buf.spice"])
-    number(printed, "hr_pstarver_mv")
-    return printed
+    kept = [line for line in lines if not line.startswith(prefixes)]
+    assert len(kept) == len(lines) - count
+    path = folder / standin.replace(".spice", "_cut.spice")
+    path.write_text("\n".join(kept) + "\n")
+    return str(path)
 
 
-def test_ring_missing_device_prints_no_headroom(ring_without_cascode):
-    for name in ("hr_pcascode_mv", "hr_min_mv"):
-        assert unprinted(ring_without_cascode, name), f"{name} = {ring_without_cascode.get(name)}"
+# One probed device taken out of its stand-in leaves its own figure and the least unprinted, and
+# every other figure printed. The finger and the unit sit inside their groups.
+@pytest.mark.parametrize("standin, device, figure", [
+    ("vco_ring_biased.spice", "xps3 ", "hr_pstarver_mv"),
+    ("vco_vi.spice", "xin5 ", "hr_input_mv"),
+    ("vco_vi.spice", "xsink ", "hr_sink_mv"),
+    ("vco_dac.spice", "xu3 ", "hr_dac_mv"),
+])
+def test_ring_missing_device_prints_no_headroom(tmp_path, standin, device, figure):
+    standins = [standin_without(tmp_path, name, device, 1) if name == standin else name for name in RING]
+    printed = run_deck(tmp_path, "ring.sp", standins)
+    ran_to_end(printed)
+    for name in (figure, "hr_min_mv"):
+        assert unprinted(printed, name), f"{name} = {printed.get(name)}"
+    for name in HEADROOM:
+        if name not in (figure, "hr_min_mv"):
+            number(printed, name)
 
 
 # ring_cap.sp
@@ -485,15 +515,12 @@ def test_vi_dac_unsolved_circuit_prints_nothing(tmp_path):
 
 
 def test_vi_dac_unread_probes_print_nothing(tmp_path):
-    # The V-to-I stand-in has none of the probed devices, and the DAC copy written here lacks xu6.
-    with open(os.path.join(STANDINS, "vco_dac.spice")) as handle:
-        lines = handle.read().splitlines()
-    kept = [line for line in lines if not line.startswith("xu6 ")]
-    assert len(kept) == len(lines) - 1
-    standin = tmp_path / "vco_dac_without_xu6.spice"
-    standin.write_text("\n".join(kept) + "\n")
+    # The V-to-I copy lacks its input fingers, its sink and the source that holds src, and the DAC
+    # copy lacks xu6.
+    vi = standin_without(tmp_path, "vco_vi.spice", ("xin", "xsink ", "vsource "), 10)
+    dac = standin_without(tmp_path, "vco_dac.spice", "xu6 ", 1)
 
-    printed = run_deck(tmp_path, "vi_dac.sp", ["vco_vi.spice", str(standin)])
+    printed = run_deck(tmp_path, "vi_dac.sp", [vi, dac])
     ran_to_end(printed)
     number(printed, "dac_ua_code7")
     for name in ("i_ref_ua", "i_sink_ua", "vsrc_mv", "headroom_input_mv", "headroom_sink_mv", "headroom_dac_mv"):
@@ -511,7 +538,8 @@ def test_vi_dac_wake_without_enable_prints_nothing(tmp_path):
 
 # decks that stop early
 
-BLOCK_DECKS = {"vi_gain.sp": VI_GAIN, "dac_ratio.sp": DAC_RATIO, "ring_cap.sp": RING_CAP, "vi_dac.sp": VI_DAC}
+BLOCK_DECKS = {"vi_gain.sp": VI_GAIN, "dac_ratio.sp": DAC_RATIO, "ring.sp": RING, "ring_cap.sp": RING_CAP,
+               "vi_dac.sp": VI_DAC}
 
 
 @pytest.mark.parametrize("deck", sorted(BLOCK_DECKS))

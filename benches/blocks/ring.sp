@@ -82,7 +82,8 @@ let duty110 = 0
 * edge times, headroom and code 7 start at -1e30, so that a figure whose measurement failed is
 * left unprinted rather than printed from the fill
 let edges = vector(71) * 0 - 1e30
-let headroom = vector(8) * 0 - 1e30
+let readings = vector(22) * 0 - 1e30
+let headroom = vector(10) * 0 - 1e30
 let code7 = vector(2) * 0 - 1e30
 let leak = 0
 let index = 0
@@ -134,28 +135,72 @@ while index < 71
 end
 
 * headroom at code 7 and 1.2 V control, second chain only
-* The PMOS devices are read at the mid-edge of a rising n3, the NMOS starver at a falling one,
-* each while it conducts; the mirror devices sit at their DC point.
+* The ring PMOS starver is read at the mid-edge of a rising n3 and the NMOS starver at a falling
+* one, each while it conducts. The mirror, V-to-I and DAC devices sit at their DC point and are
+* read at the same rising edge.
 alterparam ton = 1
 alterparam ton2 = 5e-9
 reset
 save v(clk2) v(vdd2) i(vinput) v(xring2.n3)
+* mirror
 save @m.xmir2.xm.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xmir2.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xmir2.xc.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xmir2.xc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xmir2.xmq.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xmir2.xmq.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xmir2.xcq.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xmir2.xcq.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+* ring starvers
 save @m.xring2.xps3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xring2.xps3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xring2.xpc3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xring2.xpc3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xring2.xns3.msky130_fd_pr__nfet_01v8[vds] @m.xring2.xns3.msky130_fd_pr__nfet_01v8[vdsat]
+* V-to-I input fingers
+save @m.xvi2.xin1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xvi2.xin1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xvi2.xin2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xvi2.xin2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xvi2.xin3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xvi2.xin3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xvi2.xin4.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xvi2.xin4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xvi2.xin5.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xvi2.xin5.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xvi2.xin6.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xvi2.xin6.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xvi2.xin7.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xvi2.xin7.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xvi2.xin8.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xvi2.xin8.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+* V-to-I standing sink
+save @m.xvi2.xsink.msky130_fd_pr__nfet_01v8[vds] @m.xvi2.xsink.msky130_fd_pr__nfet_01v8[vdsat]
+* DAC units
+save @m.xdac2.xu0.msky130_fd_pr__nfet_01v8[vds] @m.xdac2.xu0.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdac2.xu1.msky130_fd_pr__nfet_01v8[vds] @m.xdac2.xu1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdac2.xu2.msky130_fd_pr__nfet_01v8[vds] @m.xdac2.xu2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdac2.xu3.msky130_fd_pr__nfet_01v8[vds] @m.xdac2.xu3.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdac2.xu4.msky130_fd_pr__nfet_01v8[vds] @m.xdac2.xu4.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdac2.xu5.msky130_fd_pr__nfet_01v8[vds] @m.xdac2.xu5.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdac2.xu6.msky130_fd_pr__nfet_01v8[vds] @m.xdac2.xu6.msky130_fd_pr__nfet_01v8[vdsat]
 tran 20p 230n
 let half = v(vdd2)[0] / 2
+
+* V_DS - V_DSAT of every probed device
+* mirror
 let margin0 = abs(@m.xmir2.xm.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xmir2.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let margin1 = abs(@m.xmir2.xc.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xmir2.xc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let margin2 = abs(@m.xmir2.xmq.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xmir2.xmq.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let margin3 = abs(@m.xmir2.xcq.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xmir2.xcq.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+* ring starvers
 let margin4 = abs(@m.xring2.xps3.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xring2.xps3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let margin5 = abs(@m.xring2.xpc3.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xring2.xpc3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let margin6 = abs(@m.xring2.xns3.msky130_fd_pr__nfet_01v8[vds]) - @m.xring2.xns3.msky130_fd_pr__nfet_01v8[vdsat]
+let margin5 = abs(@m.xring2.xns3.msky130_fd_pr__nfet_01v8[vds]) - @m.xring2.xns3.msky130_fd_pr__nfet_01v8[vdsat]
+* V-to-I input fingers
+let margin6 = abs(@m.xvi2.xin1.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.xvi2.xin1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let margin7 = abs(@m.xvi2.xin2.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.xvi2.xin2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let margin8 = abs(@m.xvi2.xin3.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.xvi2.xin3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let margin9 = abs(@m.xvi2.xin4.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.xvi2.xin4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let margin10 = abs(@m.xvi2.xin5.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.xvi2.xin5.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let margin11 = abs(@m.xvi2.xin6.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.xvi2.xin6.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let margin12 = abs(@m.xvi2.xin7.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.xvi2.xin7.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let margin13 = abs(@m.xvi2.xin8.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.xvi2.xin8.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+* V-to-I standing sink
+let margin14 = abs(@m.xvi2.xsink.msky130_fd_pr__nfet_01v8[vds]) - @m.xvi2.xsink.msky130_fd_pr__nfet_01v8[vdsat]
+* DAC units
+let margin15 = abs(@m.xdac2.xu0.msky130_fd_pr__nfet_01v8[vds]) - @m.xdac2.xu0.msky130_fd_pr__nfet_01v8[vdsat]
+let margin16 = abs(@m.xdac2.xu1.msky130_fd_pr__nfet_01v8[vds]) - @m.xdac2.xu1.msky130_fd_pr__nfet_01v8[vdsat]
+let margin17 = abs(@m.xdac2.xu2.msky130_fd_pr__nfet_01v8[vds]) - @m.xdac2.xu2.msky130_fd_pr__nfet_01v8[vdsat]
+let margin18 = abs(@m.xdac2.xu3.msky130_fd_pr__nfet_01v8[vds]) - @m.xdac2.xu3.msky130_fd_pr__nfet_01v8[vdsat]
+let margin19 = abs(@m.xdac2.xu4.msky130_fd_pr__nfet_01v8[vds]) - @m.xdac2.xu4.msky130_fd_pr__nfet_01v8[vdsat]
+let margin20 = abs(@m.xdac2.xu5.msky130_fd_pr__nfet_01v8[vds]) - @m.xdac2.xu5.msky130_fd_pr__nfet_01v8[vdsat]
+let margin21 = abs(@m.xdac2.xu6.msky130_fd_pr__nfet_01v8[vds]) - @m.xdac2.xu6.msky130_fd_pr__nfet_01v8[vdsat]
+
 * edges from 150 ns, where the whole circuit's wake row has the bias within 1%
 unlet tstart tstop trise tfall3 iinput
 meas tran tstart when v(clk2)=$&half rise=1 td=150n
@@ -165,19 +210,35 @@ meas tran trise when v(xring2.n3)=$&half rise=10 td=150n
 meas tran tfall3 when v(xring2.n3)=$&half fall=10 td=150n
 let code7[0] = 20 / (tstop - tstart)
 let code7[1] = iinput
+
+* one reading per device, the NMOS starver at the falling edge
 let index = 0
-while index < 7
+while index < 22
   unlet hr
-  if index < 6
-    meas tran hr find margin$&index at=$&trise
-  else
+  if index = 5
     meas tran hr find margin$&index at=$&tfall3
+  else
+    meas tran hr find margin$&index at=$&trise
   end
-  let headroom[index] = hr
+  let readings[index] = hr
   let index = index + 1
 end
-if vecmin(headroom[0,6]) > -1e29
-  let headroom[7] = vecmin(headroom[0,6])
+
+* figures, the fingers and units as the least of their group
+let index = 0
+while index < 6
+  let headroom[index] = readings[index]
+  let index = index + 1
+end
+if vecmin(readings[6,13]) > -1e29
+  let headroom[6] = vecmin(readings[6,13])
+end
+let headroom[7] = readings[14]
+if vecmin(readings[15,21]) > -1e29
+  let headroom[8] = vecmin(readings[15,21])
+end
+if vecmin(headroom[0,8]) > -1e29
+  let headroom[9] = vecmin(headroom[0,8])
 end
 setplot const
 
@@ -233,9 +294,11 @@ let hr_cascode_mv = 1e3 * headroom[1]
 let hr_qmirror_mv = 1e3 * headroom[2]
 let hr_qcascode_mv = 1e3 * headroom[3]
 let hr_pstarver_mv = 1e3 * headroom[4]
-let hr_pcascode_mv = 1e3 * headroom[5]
-let hr_nstarver_mv = 1e3 * headroom[6]
-let hr_min_mv = 1e3 * headroom[7]
+let hr_nstarver_mv = 1e3 * headroom[5]
+let hr_input_mv = 1e3 * headroom[6]
+let hr_sink_mv = 1e3 * headroom[7]
+let hr_dac_mv = 1e3 * headroom[8]
+let hr_min_mv = 1e3 * headroom[9]
 print f80_mhz f110_mhz f135_mhz f160_mhz fmax_mhz gain110_mhz_per_ua ring_gain_ratio supply110_ua duty_pct
 print pd_leak_ua
 if wake > -1e29
@@ -260,14 +323,21 @@ if headroom[4] > -1e29
   print hr_pstarver_mv
 end
 if headroom[5] > -1e29
-  print hr_pcascode_mv
-end
-if headroom[6] > -1e29
   print hr_nstarver_mv
 end
+if headroom[6] > -1e29
+  print hr_input_mv
+end
 if headroom[7] > -1e29
+  print hr_sink_mv
+end
+if headroom[8] > -1e29
+  print hr_dac_mv
+end
+if headroom[9] > -1e29
   print hr_min_mv
 end
+echo "ring deck end"
 .endc
 
 .end

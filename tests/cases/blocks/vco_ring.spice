@@ -1,7 +1,7 @@
 * vco_ring stand-in: starts at ring_start, runs at ring_wake_f for ring_settle, then at ring_f
 * Its supply current is ring_wake_i while it settles, then ring_i with a 50% ripple at the ring
 * frequency, which averages out over whole periods only. Rising edges fall on whole cycles.
-.subckt vco_ring vdd vss vbp vbpc vbn en out
+.subckt vco_ring vdd vss vbp vbn en out
 bphase phase vss v = time < {ring_start} ? 0 :
 + time < {ring_start + ring_settle} ? {ring_wake_f} * (time - {ring_start}) :
 + {ring_wake_f * ring_settle} + {ring_f} * (time - {ring_start + ring_settle})
