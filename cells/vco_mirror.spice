@@ -4,8 +4,8 @@
 
 * input mirror, gate on vbp below the cascode
 * W=48.48 against the ring starver's 40 sets the band plan's ratio of 0.825 (benches/band_plan.py),
-* which lands the search inside codes 0 to 7 at every point of the grid with no band offset. At
-* W=48 code 0 ran 430 MHz at 1.0 V at sf_1v62_m20c, above the search's window.
+* which keeps 15 MHz at both ends of the landing window at every point of the grid with no band
+* offset. Code 0 at sf_1v62_m20c still runs 0.6 MHz above the window at 1.0 V.
 xm x vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48.48 l=0.5 nf=8 ad=7.0296 as=8.787 pd=50.8 ps=63.5
 * cascode at the mirror device's width, so its V_DSAT is small
 xc vbp vbpc x vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
