@@ -49,6 +49,9 @@ CROSSINGS := ss_1v62_85c ss_1v98_m20c ss_1v98_85c \
 	ff_rchigh_1v62_m20c ff_rchigh_1v62_85c ff_rchigh_1v98_m20c ff_rchigh_1v98_85c \
 	sf_1v62_m20c sf_1v62_85c sf_1v98_m20c sf_1v98_85c \
 	fs_1v62_m20c fs_1v62_85c fs_1v98_m20c fs_1v98_85c
+# the rest of the headroom budget's points at 1.62 V: the sign-off's ss_1v62_m20c and typical
+# process at both temperature ends
+CROSSINGS_HEADROOM := ss_1v62_m20c tt_1v62_m20c tt_1v62_85c
 CROSSINGS_SAMPLED ?=
 CROSSINGS_SAMPLES := 10
 # signoff sim workers for the samples of one crossing, each sample in its own run folder
@@ -68,7 +71,8 @@ endif
 .PHONY: crossings
 
 # The table goes to a new file first, so a table that can't be written leaves the last one.
-crossings: $(CROSSINGS:%=$(CROSSINGS_DIR)/%.log) $(CROSSINGS_SAMPLED:%=$(CROSSINGS_DIR)/%.samples.log)
+crossings: $(CROSSINGS:%=$(CROSSINGS_DIR)/%.log) $(CROSSINGS_HEADROOM:%=$(CROSSINGS_DIR)/%.log) \
+		$(CROSSINGS_SAMPLED:%=$(CROSSINGS_DIR)/%.samples.log)
 	$(PYTHON) benches/crossings_table.py $(CROSSINGS_NETLIST) $^ > doc/crossings_$(CROSSINGS_NETLIST).rst.new
 	mv doc/crossings_$(CROSSINGS_NETLIST).rst.new doc/crossings_$(CROSSINGS_NETLIST).rst
 
@@ -163,13 +167,15 @@ pictures: layout
 	$(PYTHON_EXE) doc/layout_pictures.py
 
 # band plan over the grid, outside CI: the plan bench (benches/blocks/plan.sp) at the three sign-off
-# corners and the 22 crossings, each point's figures into build/band_plan/figures/POINT.txt, then
-# the matrix of PLAN from benches/band_plan.py. A point whose bench fails leaves no figures file,
-# and the script then stops on the missing point.
+# corners and the 22 crossings, with the drawn blocks extracted, each point's figures into
+# build/band_plan/figures/POINT.txt, then the matrix of PLAN from benches/band_plan.py. A point
+# whose bench fails leaves no figures file, and the script then stops on the missing point.
+# PLAN_NETLIST=schematic runs the schematics.
 PLAN ?= benches/plans/chosen.toml
 PLAN_POINTS := tt_1v80_27c ss_1v62_m20c ff_1v98_85c $(CROSSINGS)
 PLAN_DIR := build/band_plan
 PLAN_JOBS ?= 6
+PLAN_NETLIST ?= extracted
 
 .PHONY: band-plan band-plan-figures
 
@@ -180,5 +186,5 @@ band-plan-figures: build
 	rm -rf $(PLAN_DIR)
 	mkdir -p $(PLAN_DIR)/figures
 	echo $(PLAN_POINTS) | tr ' ' '\n' | xargs -P $(PLAN_JOBS) -I{} sh -c \
-		'signoff sim benches/crossings.toml plan --corner {} --samples 0 -j 1 --out $(PLAN_DIR)/{} --schematic \
+		'signoff sim benches/crossings.toml plan --corner {} --samples 0 -j 1 --out $(PLAN_DIR)/{} $(if $(filter schematic,$(PLAN_NETLIST)),--schematic) \
 		> $(PLAN_DIR)/{}.log 2>&1 && grep -E "^[a-z_0-9]+ = " $(PLAN_DIR)/{}/spec/plan/{}/run.log > $(PLAN_DIR)/figures/{}.txt'

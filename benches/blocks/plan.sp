@@ -61,7 +61,7 @@ xmir2 vdd2 0 vbref2 vbp2 vbpc2 vbn2 en2 enb2 vco_mirror
 set num_threads=1
 
 * currents span code 0 at 0.8 V to code 7 at 1.2 V at every point of the grid
-let currents = vector(9)
+let currents = vector(10)
 let currents[0] = 22e-6
 let currents[1] = 35e-6
 let currents[2] = 50e-6
@@ -70,9 +70,10 @@ let currents[4] = 95e-6
 let currents[5] = 125e-6
 let currents[6] = 160e-6
 let currents[7] = 205e-6
-let currents[8] = 270e-6
-let freqs = vector(9) * 0 - 1e30
-let mirror = vector(9) * 0 - 1e30
+let currents[8] = 260e-6
+let currents[9] = 330e-6
+let freqs = vector(10) * 0 - 1e30
+let mirror = vector(10) * 0 - 1e30
 let index = 0
 let count = 0
 let value = 0
@@ -89,8 +90,8 @@ let vi_1v2_ua = 1e6 * vi[2]
 let unit_ua = 1e6 * unit[1]
 print vi_0v8_ua vi_1v0_ua vi_1v2_ua unit_ua
 
-* frequency at nine bias points, each started from power-down
-while index < 9
+* frequency at ten bias points, each started from power-down
+while index < 10
   let value = currents[index]
   alterparam iin = $&value
   reset
@@ -112,7 +113,7 @@ end
 setplot const
 let index = 0
 let count = 0
-while index < 9
+while index < 10
   if freqs[index] > 0
     let count = count + 1
     let value = mirror[index] * 1e6
