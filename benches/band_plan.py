@@ -20,7 +20,7 @@ REQUIRED = (
 
 # search and band_err, as in rtl/vco_band_search.sv
 THRESHOLD = 33
-ERR_LOW = 32
+ERR_LOW = 30
 ERR_HIGH = 38
 COUNT_MHZ = 12.5
 CODES = range(8)

@@ -3,11 +3,11 @@
 .subckt vco_mirror vdd vss vbref vbp vbpc vbn en enb
 
 * input mirror, gate on vbp below the cascode
-* W=48.48 against the ring starver's 40 sets the band plan's ratio of 0.825 (benches/band_plan.py),
-* which keeps 15 MHz at both ends of the landing window at every point of the grid with no band
-* offset. Code 0 at sf_1v62_m20c still runs 0.6 MHz above the window at 1.0 V.
-xm x vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48.48 l=0.5 nf=8 ad=7.0296 as=8.787 pd=50.8 ps=63.5
-* cascode at the mirror device's width, so its V_DSAT is small
+* W=40 as the ring starver, so the copy is 1:1. With the drawn ring this lands the search with
+* 17.9 MHz or more to spare at both ends at every point of the grid and no band offset
+* (benches/band_plan.py on the extracted blocks).
+xm x vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* cascode wider than the mirror device, so its V_DSAT is small
 xc vbp vbpc x vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 
 * cascode gate bias from vbref
@@ -19,7 +19,7 @@ xbsink vbpc vbref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 xbdiode vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * half copy into the vbn diode
-* 20/48.48 of the input is half the ring current, and the ring NMOS starver is twice the vbn diode.
+* Half the input current, and the ring NMOS starver is twice the vbn diode.
 * The vbn diode's own flicker noise sets most of the noise on vbn, and a half copy halves its
 * share in the starvers against a quarter copy.
 xmq xq vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=3.625 pd=21.16 ps=26.45

@@ -12,7 +12,7 @@ CORNERS = ["tt_1v80_27c", "ss_1v62_m20c", "ff_1v98_85c"]
 SEARCH_V = 1.0
 COUNT_S = 320e-9 / 4
 THRESHOLD = 33
-ERR_LOW = 32
+ERR_LOW = 30
 ERR_HIGH = 38
 
 # Targets two counts beyond the band_err limits, so that a count one off either way still sets band_err

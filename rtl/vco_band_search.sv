@@ -12,7 +12,7 @@
 // (doc/design_notes.rst, Landing window and band_err limits).
 module vco_band_search #(
     parameter int unsigned THRESHOLD  = 33,
-    parameter int unsigned ERR_LOW    = 32,
+    parameter int unsigned ERR_LOW    = 30,
     parameter int unsigned ERR_HIGH   = 38,
     parameter int unsigned COUNT_BITS = 7
 ) (

@@ -133,7 +133,7 @@ def test_linear_ring(monkeypatch, capsys):
     assert status == 0, err
     rows, summary = parse(out)
     check_row(rows["tt_1v80_27c"], LINEAR_ROW)
-    assert summary_line(summary, "ERR_LOW") == "ERR_LOW must be at least 29 at tt_1v80_27c; the RTL has 32, met"
+    assert summary_line(summary, "ERR_LOW") == "ERR_LOW must be at least 29 at tt_1v80_27c; the RTL has 30, met"
     assert summary_line(summary, "ERR_HIGH") == "ERR_HIGH must be at most 36 at tt_1v80_27c; the RTL has 38, missed"
     assert summary[-1] == "ok at 1 of 1 points"
 
@@ -173,10 +173,10 @@ def test_offset_sign(tmp_path, monkeypatch, capsys, scale, codes):
 
 
 def test_band_err_at_both_rails(tmp_path, monkeypatch, capsys):
-    # vi 40/60/80 uA: f(1.0, c) = 240 + 20c, every trial kept, code 7 at 380 MHz counts 30 or 31.
+    # vi 30/50/70 uA: f(1.0, c) = 200 + 20c, every trial kept, code 7 at 340 MHz counts 27 or 28.
     # vi 100/120/140 uA: f(1.0, c) = 480 + 20c, every trial dropped, code 1 at 500 MHz counts 40 or 41.
     ring = {"ring_i1_ua": 25, "ring_f1_mhz": 100, "ring_i5_ua": 200, "ring_f5_mhz": 800}
-    point_file(tmp_path / "points", "ss_1v62_m20c", vi_0v8_ua=40, vi_1v0_ua=60, vi_1v2_ua=80, **ring)
+    point_file(tmp_path / "points", "ss_1v62_m20c", vi_0v8_ua=30, vi_1v0_ua=50, vi_1v2_ua=70, **ring)
     point_file(tmp_path / "points", "ff_1v98_85c", vi_0v8_ua=100, vi_1v0_ua=120, vi_1v2_ua=140, **ring)
     status, out, err = run(monkeypatch, capsys, ["ss_1v62_m20c", "ff_1v98_85c"], PLAN, tmp_path / "points")
     assert status == 0, err

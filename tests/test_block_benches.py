@@ -416,7 +416,7 @@ def test_ring_cap(tmp_path, freq, current):
     # The stand-in runs 10% fast on more current for its first 40 ns, which the window must skip,
     # and its ripple averages out only over whole periods. The buffer's supply must not count.
     printed = run_deck(tmp_path, "ring_cap.sp", RING_CAP, ring_f=freq, ring_i=current)
-    bias = 0.5 * BASE["pfet_kp"] * (48.48 / 0.5) * (BASE["mirror_drop"] - BASE["pfet_vt"]) ** 2
+    bias = 0.5 * BASE["pfet_kp"] * (40 / 0.5) * (BASE["mirror_drop"] - BASE["pfet_vt"]) ** 2
     assert number(printed, "freq_mhz") == pytest.approx(freq / 1e6, rel=1e-4)
     assert number(printed, "iring_ua") == pytest.approx(current * 1e6, rel=1e-3)
     assert number(printed, "ibias_ua") == pytest.approx(bias * 1e6, rel=1e-4)

@@ -8,7 +8,7 @@ module tb_logic_model;
     localparam real COUNT_NS      = 16 * REF_PERIOD_NS;
     localparam real SEARCH_V      = 1.0;
     localparam int  THRESHOLD     = 33;
-    localparam int  ERR_LOW       = 32;
+    localparam int  ERR_LOW       = 30;
     localparam int  ERR_HIGH      = 38;
     localparam int  DONE_LIMIT    = 64;
     localparam int  WAIT_LIMIT    = 80;

@@ -7,7 +7,7 @@ module tb_vco_band_search;
     localparam real REF_PERIOD_NS = 20.0;
     localparam real COUNT_NS      = 16 * REF_PERIOD_NS;
     localparam int  THRESHOLD     = 33;
-    localparam int  ERR_LOW       = 32;
+    localparam int  ERR_LOW       = 30;
     localparam int  ERR_HIGH      = 38;
 
     logic       clk_vco  = 1'b0;
