@@ -251,7 +251,8 @@ Ring and mirror at 1.62 V
 
 A redesign of the ring and the mirror for the headroom budget at code 7 and 1.2 V, at 1.62 V,
 both temperature ends and every process, was carried as far as an extracted band plan and then set
-aside: the ring and mirror of the previous build stand, and both headroom rows stay open. The
+aside, and the ring and mirror of the previous build stood. (Both were changed later, in "Band
+plan over the grid".) The
 figures below come from one-off runs that are not kept in the project: a copy of the second
 chain of ``benches/blocks/ring.sp`` (V-to-I and DAC at code 7 and 1.2 V control) with variant
 netlists, through ``signoff sim --schematic`` at the 14 crossings of 1.62 V with -20 and 85 C
@@ -375,7 +376,82 @@ flag. A count read one high moves each flag by 12.5 MHz, inside the one count of
 the search has anyway. fs_1v62_85c, whose code 7 runs 396.0 MHz at 1.0 V and keeps 0.1 MHz at
 1.2 V, counts 31 or 32, so band_err rises there when the count reads 31; the grid ran that search
 with the previous limits and was not run again, so no simulation has shown the flag there. The logic testbench, the logic bench, the model bench's search and the logic sets
-(``model/make_logic_sets.py``) use the same limits.
+(``model/make_logic_sets.py``) use the same limits. These figures belong to the ring and plan of
+that build; with the band plan over the grid (below) ERR_LOW is 30.
+
+Band plan over the grid
+-----------------------
+
+The ring, the mirror and the band plan were then designed together over the 25 points of the
+grid (three sign-off corners and the 22 crossings), with ``benches/band_plan.py`` on the figures
+of the plan bench before any cell changed. The matrix of the plan as built, with its command and
+commit, is in ``doc/band_plan.rst``. The runs quoted here without a bench name are one-off
+scratch decks on the schematics (an ideal current into the mirror input, six to nine currents, or
+the second chain of ``benches/blocks/ring.sp`` copied with variant cells), not kept in the
+project.
+
+**The ring was not starved at 1.62 V.** With the PMOS cascode in each stage the ring ran 357 to
+676 MHz at 60 to 220 uA at ss_1v62_85c, which fits an unstarved f_max of 1.0 GHz, so the ring's
+own gain factor (1 - f/f_max)^2 was near a third at the top of the band. Without the cascode the
+same stage fits 2.6 GHz there (2.3 GHz at ss_1v62_m20c), and at code 7 and 1.2 V its PMOS starver
+keeps 18 to 272 mV over the 14 points of 1.62 V, where the cascode had been 177 to 399 mV in
+triode. The stage now has no PMOS cascode. The plan bench fits f_max of 2.2 GHz or more, at
+least 4.03 times the top of the band (ss_rclow_1v62_m20c), and at 11 points the frequency is
+straight in current, with no finite f_max.
+
+**A drawn load capacitance did not help.** An lvt inverter PMOS at L = 0.15 um does not exist in
+the kit (the pfet_01v8_lvt bins start at L = 0.35 um), and ngspice stops with "could not find a
+valid modelname". With a 19.8 fF MIM capacitor on each node and either a pfet_01v8 inverter PMOS
+at W = 6, L = 0.15 or an lvt one at W = 6, L = 0.35, the fitted f_max fell to 1.2 to 1.3 GHz at
+ss_1v62_85c, below the 2.6 GHz of the self-loaded stage, because the operating point moved up
+the curve with the extra load. The stage keeps its gate load.
+
+**Short regular-threshold starvers leak.** A pfet_01v8 mirror and starvers at L = 0.15 um (W = 80)
+satisfy the wide-swing condition everywhere, but the ring then ran 242 MHz at 40 uA at
+ff_1v98_85c while drawing 7.5 times its bias from the supply, with f_max of 1.1 to 2.4 GHz, and
+the V-to-I input fell to -71 mV of V_DS - V_DSAT at sf_1v62_m20c, where the slow regular PMOS
+needs 0.99 V of V_SG at 190 uA. The mirror and the starvers stay pfet_01v8_lvt at L = 0.5 um.
+
+**The hot lvt mirror cannot hold its cascode.** At fs_1v62_85c the mirror device
+(pfet_01v8_lvt, L = 0.5 um, 190 uA) has a threshold of 0.14 V, so its V_SG exceeds its own V_DSAT
+by only that much, while the wide-swing input needs V_DSAT of the cascode plus 100 mV on top. A
+DC sweep of the mirror alone at 170 to 200 uA over the 14 points of 1.62 V found no cascode width
+(10 to 48 um) and bias diode (W = 0.42 to 1 um, L = 0.35 to 1.8 um) that keeps 50 mV on both
+devices: the sum of their margins stays near -150 mV at fs_1v62_85c. The mirror now has a W = 48
+cascode and a W = 0.42, L = 0.35 lvt diode, which splits the shortfall. headroom_mirror_cascode
+stays open with these three attempts (lvt mirror with wider cascodes and the diode sweep, a
+regular-threshold mirror at L = 0.15, and the lvt mirror at the plan's W = 48.48).
+
+**The plan.** With the new ring at a 1:1 mirror and the old band offset of one unit, code 7 at
+1.2 V at ff_1v98_85c needed 281 uA on the schematics, outside the measured range, and the fast
+points landed at code 0 above the window. A search over the mirror ratio, the unit and the
+offset on the schematic figures kept every point with a ratio of 0.83 to 0.94 and no offset, and
+the mirror input went to W=48 and then W=48.48 (24 of 25 points ok, doc/band_plan.rst).
+
+**Plan bench.** The first runs printed ``ring_i1""_ua``, because ngspice's echo keeps a pair of
+quotes that closes and reopens a string; the name is now written with braces. With the band
+offset gone the lowest current, 15 uA, gave no ten cycles within the window at tt, so the bench
+now starts at 22 uA and runs 340 ns at each current.
+
+**The first plan came from the schematics.** The plan bench first ran on the schematics, and the
+whole-circuit sweep with vco_vi, vco_dac and vco_ring extracted then searched code 7 at all three
+corners, with 445.0 MHz at 1.2 V at ss_1v62_m20c: the drawn ring's node wires (about 10 fF each,
+and 8.4 fF on each starver drain) make it much slower at a given current than its schematic. The
+plan bench now runs on the extracted blocks, as the sign-off's whole-circuit benches do, and the
+plan was made again from those figures.
+With the extracted figures no ratio, unit or offset keeps 15 MHz at both ends of the landing
+window at every point (doc/band_plan.rst). The mirror went back to W=40, a 1:1 copy, which keeps
+17.9 MHz or more on every landing code and 4.2 MHz at the top of the window at ss_1v62_85c, where
+the span is 7.8 MHz short. The three plans on the way (schematic, the same cells extracted, and
+the extracted search) are the attempts for span_slow_end in signoff/pending. A V-to-I swing 1.2 to
+1.4 times larger (a shorter R_s) closes the window ends in the script, and vco_vi is drawn.
+
+**band_err limits.** With the window known at every point, a band that lands at code 7 at the
+bottom of the window (391 to 394 MHz at 1.0 V at the slow hot points) counts 31 or 32 while it
+still covers 440 MHz with 21 MHz to spare, and ERR_LOW = 32 flagged it. The script needs ERR_LOW of
+at least 30 for the points where code 7 loses 440 MHz, so ERR_LOW is now 30, and the logic
+testbench, the logic bench and its too-slow parameter set follow. ERR_HIGH stays 38 (see
+doc/band_plan.rst).
 
 Drawn blocks
 ------------
