@@ -325,6 +325,117 @@ A reviewer that had no part in the change, given only the specification and the 
      - The threshold and band_err limits are set with that count included (doc/design_notes.rst, Landing window and band_err limits).
      - logic testbench and logic bench with THRESHOLD 33, ERR_LOW 32, ERR_HIGH 38: 0 failures.
 
+Review of the band plan over the grid
+-------------------------------------
+
+The review of the crossings grid (R28 to R38) led to the band plan over the grid
+(``doc/band_plan.rst``, ``doc/design_notes.rst``, Band plan over the grid). A reviewer that had no
+part in the change was then given only the specification, the plan, the chosen plan's matrix (at
+that time the schematic matrix with the mirror input at W=48.48) and the cells, and worked
+concrete cases by hand. Its findings are D1 to D7. R24 to R27 concern the model and are not
+taken up here. Figures marked *CI* come from the ``signoff run signoff/vco.toml`` of the clean-clone
+CI run named in the README, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and figure
+   * - R28
+     - The band plan was chosen at tt and checked afterwards, so no mirror ratio and offset covered both sign-off extremes with the redesigned stage.
+     - high
+     - benches/band_plan.py reads the plan bench at the 25 points and prints the matrix; the ring, the mirror ratio and the offset were chosen with it before the cells changed.
+     - make band-plan on the extracted blocks (doc/band_plan.rst): 17.9 MHz or more at both ends on every landing code, 20 of 25 points ok; the window ends miss 15 MHz at ss_1v62_85c (4.2 MHz) and ss_1v98_85c (12.1 MHz), listed (span_slow_end).
+   * - R29
+     - At ss_1v62_85c the ring fitted an unstarved f_max of 1.0 GHz, so its own gain factor was about a third at the top of the band.
+     - high
+     - The ring's PMOS cascode is gone; the starver feeds the inverter PMOS directly, and the ring is redrawn at 1173 um^2.
+     - plan bench, extracted ring: f_max 2.9 GHz at ss_1v62_85c, 5.9 times the top of the band; 3.1 to 3.4 times at three cold points (doc/band_plan.rst).
+   * - R30
+     - The resistor corner moves the selected code.
+     - medium
+     - The plan is checked at the resistor corners of the grid.
+     - make band-plan: codes 7 at ss_1v62_85c, 3 and 4 at ss_rclow_1v62_85c, 6 and 7 at ff_rchigh_1v62_85c, 2 and 3 at ff_1v62_85c.
+   * - R31
+     - The crossings grid came from more than one state of the design.
+     - medium
+     - make crossings runs from one committed state; the document names it.
+     - make crossings of the commit named in doc/crossings_extracted.rst.
+   * - R32
+     - Block-bench tests that expect no figure passed when ngspice stopped, and vi_dac.sp had no known-answer tests.
+     - medium
+     - Every block bench prints an end line that its tests require; vi_dac.sp and the new ring headroom figures have known-answer tests.
+     - tests/test_block_benches.py, with decks cut halfway and aborted, which are reported as stopped.
+   * - R33
+     - A faster ring raises the search's fastest clock, and a self-biased reference can sit at zero.
+     - medium
+     - The reference is unchanged (no self-biased block, no start-up row applies). Code 7 at 1.0 V stays below the 625 MHz of clk_vco at the sign-off corners, so the flow is unchanged.
+     - model bench (CI): code 7 at 1.0 V 428.1 to 501.6 MHz; flow slack 0.205 ns (slow) and 0.100 ns (fast).
+   * - R34
+     - The landing window is one step plus one count wide.
+     - high
+     - The script and the plan use the window (T q - step, (T + 1) q].
+     - doc/band_plan.rst, both window ends at every point.
+   * - R35
+     - band_err as the ports table worded it could not be decided in 64 cycles.
+     - medium
+     - The README's ports table gives the flags the logic sets, and the script prints the limits each point implies.
+     - logic testbench, 162 checks, 0 failed; logic bench, 0 failures (CI).
+   * - R36
+     - A clamped reference without its own power-down switch would put the resistor across the supply.
+     - high
+     - The reference keeps its pfet switch; it is not changed.
+     - pdcurrent (CI): 0.687 uA at ff_1v98_85c.
+   * - R37
+     - A vbpc taken from the mirror's own output would be a self-biased loop.
+     - medium
+     - vbpc stays fed from vbref through its own sink and an lvt diode.
+     - wake (CI): within 1% after 24.4, 29.9 and 20.3 ns at tt, ss and ff. vbpc's fall was not read from the waveform.
+   * - R38
+     - The headroom budget left out the V-to-I input, the sink and the DAC units.
+     - medium
+     - The ring bench prints their margins at code 7 and 1.2 V.
+     - ring bench in make crossings at the 14 points of 1.62 V (doc/crossings_extracted.rst).
+   * - D1
+     - The hot lvt mirror device cannot give its cascode 50 mV: at ff_1v62_85c V_SG of 0.59 V against V_DSAT of 0.30 and 0.25 V; the vbpc bias does not follow the mirror current, and a 0.147 um^2 bias diode mismatches by about 13 mV (sigma).
+     - medium
+     - Confirmed; no bias of a pfet_01v8_lvt mirror meets the wide-swing condition hot (its threshold is 0.14 V at fs_1v62_85c), and a regular-threshold mirror breaks the V-to-I input at sf_1v62_m20c. The mirror keeps a W=48 cascode and a W=0.42, L=0.35 diode. A tracking bias current and a larger diode were not tried.
+     - ring bench in make crossings (doc/crossings_extracted.rst); listed as headroom_mirror_cascode.
+   * - D2
+     - ERR_LOW of 32 flags a code-7 band at the bottom of the window that still covers 440 MHz.
+     - medium
+     - ERR_LOW is 30; the logic testbench, the logic bench and its sets follow.
+     - make band-plan: no point can raise band_err; logic bench 0 failures (CI).
+   * - D3
+     - Code 7 at 1.0 V may exceed the 625 MHz clk_vco at the cold fast crossings (extrapolated 619 to 665 MHz on the schematics).
+     - medium
+     - Not changed. On the extracted blocks code 7 at 1.0 V reaches 624.8 MHz at ff_1v98_m20c, just under 625 MHz, and 589.9 MHz or less elsewhere. A search there lands on code 2, so its divider sees code 4 at most; code 7 at 1.0 V is reached only through band_ovr. The margin at that crossing is not kept, and the flow's clock stays at 1.60 ns.
+     - band_plan.py's frequencies of code 7 at 1.0 V on the figures of doc/band_plan.rst (not a column of the matrix); model bench at the sign-off corners (CI): 428.1 to 501.6 MHz.
+   * - D4
+     - The ring schematic has no wire load, and the slow hot points have no spare code.
+     - medium
+     - Confirmed: the schematic plan landed at code 7 on the extracted core. The plan bench now runs on the extracted blocks and the plan was chosen again; the slow hot points still land at code 7.
+     - make band-plan, extracted (doc/band_plan.rst).
+   * - D5
+     - K at lock up to 758 MHz/V on the schematics raises the phase-noise estimate.
+     - low
+     - The extracted plan has K of 347 to 678 MHz/V.
+     - noise (CI): -86.3 to -86.0 dBc/Hz against the -85 stretch row and the -87 aim.
+   * - D6
+     - vbpc carries two wider cascodes and may eat into the wake chain; vbp may collapse while vbpc is still high.
+     - low
+     - Not changed.
+     - wake (CI): within 1% after 20.3 to 29.9 ns; the bias nodes were not read one by one.
+   * - D7
+     - The matrix prints the average pushing, not the largest local slope.
+     - low
+     - The pushing bench in the sign-off prints the local slope.
+     - pushing (CI): 105.4 to 129.4 MHz/V, over the 100 MHz/V stretch row at every corner.
+
 Run times
 ---------
 

@@ -279,6 +279,11 @@ def test_grid_of_the_specification_ranges():
         corners = tomllib.load(handle)["corner"]
     with open(os.path.join(HERE, "..", "signoff", "vco.limits.toml"), "rb") as handle:
         signoff = {corner["name"] for corner in tomllib.load(handle)["corner"]}
+    # typical process at 1.62 V serves the headroom budget only, outside the grid
+    headroom = [corner for corner in corners if corner["process"] == "tt"]
+    assert sorted((corner["name"], corner["vdd"], corner["temp"]) for corner in headroom) == \
+        [("tt_1v62_85c", 1.62, 85), ("tt_1v62_m20c", 1.62, -20)]
+    corners = [corner for corner in corners if corner["process"] != "tt"]
     names = [corner["name"] for corner in corners]
     assert len(names) == len(set(names)) == 22 and not signoff & set(names)
     seen = set()
@@ -298,3 +303,5 @@ def test_grid_of_the_specification_ranges():
     makefile = open(os.path.join(HERE, "..", "Makefile")).read()
     listed = re.search(r"^CROSSINGS := ((?:.*\\\n)*.*)$", makefile, re.M).group(1)
     assert listed.replace("\\\n", " ").split() == names
+    extra = re.search(r"^CROSSINGS_HEADROOM := (.*)$", makefile, re.M).group(1).split()
+    assert extra == ["ss_1v62_m20c", "tt_1v62_m20c", "tt_1v62_85c"]

@@ -129,9 +129,9 @@ def test_derived_sets_known_answer():
         make_logic_sets.derive(known_plans())
     assert (slow_name, slow_corner, fast_name, fast_corner) == \
         ("logic_too_slow", "ss_1v62_m20c", "logic_too_fast", "ff_1v98_85c")
-    assert slow_factor == pytest.approx(30 / (39.04 * 0.92), abs=1e-4)
+    assert slow_factor == pytest.approx(28 / (39.04 * 0.92), abs=1e-4)
     assert fast_factor == pytest.approx(40 / (28.0 * 1.08), abs=1e-4)
-    assert make_logic_sets.count(slow, 7) == pytest.approx(30.0, abs=0.01)
+    assert make_logic_sets.count(slow, 7) == pytest.approx(28.0, abs=0.01)
     assert make_logic_sets.count(fast, 1) == pytest.approx(40.0, abs=0.01)
     assert (slow["search_code"], fast["search_code"]) == (7, 0)
     assert slow["gain_coef"] == fast["gain_coef"] == known_plans()["tt_1v80_27c"]["gain_coef"]
