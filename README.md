@@ -9,7 +9,7 @@ once after enable with the control held at 1.0 V. The macro wakes from power-dow
 150 ns, so the sensor can sleep between frames.
 
 ```
- vctrl --> [vco_vi] --+--> [vco_mirror] ==vbp,vbpc,vbn==> [vco_ring] --> [vco_buf] --> clk_out
+ vctrl --> [vco_vi] --+--> [vco_mirror] ===vbp,vbn===> [vco_ring] --> [vco_buf] --> clk_out
    lvt input, R_s,    |     wide-swing PMOS,               5 starved       level        (divider
    bias sink, ref     |     enable switches                stages          restoring     load)
              vbref ---+--> [vco_dac] <-- band[2:0]                                         |
@@ -118,7 +118,7 @@ and the ring starts from a defined stopped state set by en.
 | ref_clk | in | 50 MHz reference for the band search, gated off inside while pd = 1 or band_ovr = 1 |
 | band_ovr, band_in[2:0] | in | band_ovr = 1 applies band_in and skips the search; its fall starts a search, as the fall of pd does |
 | band[2:0], done | out | band code in use, and done = 1 once the search has ended or the override is applied |
-| band_err | out | the search ended at code 7 still slow (count below 32) or at code 0 still fast (count of code 1 above 38) |
+| band_err | out | the search ended at code 7 still slow (count below 30) or at code 0 still fast (count of code 1 above 38) |
 
 ## Using it
 

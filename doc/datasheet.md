@@ -10,7 +10,7 @@ approximation. The macro wakes from power-down within about 50 ns, so the sensor
 between frames.
 
 ```
- vctrl --> [vco_vi] --+--> [vco_mirror] ==vbp,vbpc,vbn==> [vco_ring] --> [vco_buf] --> clk_out
+ vctrl --> [vco_vi] --+--> [vco_mirror] ===vbp,vbn===> [vco_ring] --> [vco_buf] --> clk_out
    lvt input, R_s,    |     wide-swing PMOS,               5 starved       level        (divider
    bias sink, ref     |     enable switches                stages          restoring     load)
              vbref ---+--> [vco_dac] <-- band[2:0]                                         |
@@ -33,7 +33,7 @@ between frames.
 | band_in[2:0] | in | band code applied while band_ovr = 1 |
 | band[2:0] | out | band code in use |
 | done | out | 1 once the search has ended or the override is applied |
-| band_err | out | 1 when the search ended at code 7 still slow (count below 32) or at code 0 still fast (count of code 1 above 38) |
+| band_err | out | 1 when the search ended at code 7 still slow (count below 30) or at code 0 still fast (count of code 1 above 38) |
 
 ## Operating conditions
 
@@ -232,7 +232,7 @@ same `.ci/run` of commit 554e084.
 |---|---|
 | vco_vi | 712.3 |
 | vco_dac | 311.0 |
-| vco_ring | 1466.0 |
+| vco_ring | 1172.8 |
 
 vco_mirror and vco_buf are not drawn yet, so the macro has no total area.
 
