@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Figures of the VCO benches, measured from the tables that the decks write with wrdata."""
 
+import bisect
 import math
 import os
 import re
@@ -354,7 +355,55 @@ def wake_figures(table, at=150e-9, settled=(400e-9, 600e-9), tolerance_pct=1.0):
         "freq_mhz": final / 1e6,
         "code": code_at(table, BAND, enable + settled[1], vdd),
     }
+    figures.update(bias_figures(table, cycles, enable, settled, tolerance_pct))
     return figures, []
+
+
+# bias nodes of the wake bench, read inside the core
+BIAS = {"vbref": "v(xcore.vbref)", "vbp": "v(xcore.vbp)", "vbpc": "v(xcore.vbpc)", "vbn": "v(xcore.vbn)"}
+
+
+def running_area(time, value):
+    """Trapezoid integral of value from the first point to each point."""
+    area = [0.0]
+    for k in range(1, len(time)):
+        area.append(area[-1] + 0.5 * (value[k - 1] + value[k]) * (time[k] - time[k - 1]))
+    return area
+
+
+def area_at(time, value, area, at):
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at} outside the run, {time[0]} to {time[-1]}")
+    k = min(max(bisect.bisect_right(time, at), 1), len(time) - 1)
+    return area[k - 1] + 0.5 * (value[k - 1] + interpolate(time, value, k, at)) * (at - time[k - 1])
+
+
+def bias_figures(table, cycles, enable, settled, tolerance_pct):
+    """Each bias node averaged over every ring period after enable. NODE_settle_ns is the time from
+    enable to the end of the last period whose average is more than tolerance_pct from the node's
+    average over the settled window; vbp_undershoot_mv is how far vbp's lowest period average falls
+    below that settled value."""
+    time = column(table, "time")
+    start, stop = enable + settled[0], enable + settled[1]
+    check_window(time, start, stop)
+    figures = {}
+    for name, key in BIAS.items():
+        value = column(table, key)
+        area = running_area(time, value)
+        final = (area_at(time, value, area, stop) - area_at(time, value, area, start)) / (stop - start)
+        if final <= 0.0:
+            raise MeasureError(f"{key} settles at {final:.4g} V")
+        settle = 0.0
+        lowest = final
+        for begin, length in cycles:
+            level = (area_at(time, value, area, begin + length) - area_at(time, value, area, begin)) / length
+            lowest = min(lowest, level)
+            if abs(level - final) / final * 100.0 > tolerance_pct:
+                settle = begin + length - enable
+        figures[f"{name}_settle_ns"] = settle * 1e9
+        if name == "vbp":
+            figures["vbp_undershoot_mv"] = (final - lowest) * 1e3
+    return figures
 
 
 # supply pushing

@@ -21,11 +21,13 @@ alatch_out [latch0 latch1 latch2] [in0_src in1_src in2_src] logic_out
 .model latch d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p ic=0)
 .model low d_pulldown(load=1f)
 
+* The bias nodes inside the core are written too: vbpc must follow vbref through its own sink and
+* diode, and vbp must not fall below its settled level while vbpc is still high.
 .control
-save v(vdd) v(clk_out) v(pd) v(band0) v(band1) v(band2)
+save v(vdd) v(clk_out) v(pd) v(band0) v(band1) v(band2) v(xcore.vbref) v(xcore.vbp) v(xcore.vbpc) v(xcore.vbn)
 tran 20p 4.15u 0 50p
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat v(vdd) v(clk_out) v(pd) v(band0) v(band1) v(band2)
+wrdata wake.dat v(vdd) v(clk_out) v(pd) v(band0) v(band1) v(band2) v(xcore.vbref) v(xcore.vbp) v(xcore.vbpc) v(xcore.vbn)
 .endc
 .end

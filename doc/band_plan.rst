@@ -214,4 +214,4 @@ one unit copy of vbref as the band offset, schematics, ``benches/plans/present.t
 stops at ss_1v62_m20c: the bottom of the window at 0.8 V needs 21.3 uA in the ring, below its
 lowest measured 25.2 uA, because that band's span is far below its need. ``make crossings`` on
 the extracted core had already shown spans of 91.5 to 125 MHz at five crossings against about
-150 MHz needed (``doc/crossings_extracted.rst``).
+150 MHz needed (``doc/crossings_extracted_cascode.rst``).

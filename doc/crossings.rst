@@ -22,44 +22,62 @@ that made it and the grid's run time. A bench that failed is listed as failed wi
 Results
 -------
 
-The grid of ``crossings_extracted.rst`` ran with ``make -j 7 crossings`` on 8 cores in 41 minutes of
-wall time, each corner taking 11 to 13 minutes; the mismatch samples of the three crossings then
-ran two sweeps at a time each, in 12 to 19 minutes. The table's header names the commits: the
-cells, the layouts and the benches were the same throughout, and the commits differ by tests and
-documents. The samples of fs_1v62_85c and ff_rchigh_1v62_85c ran after the band_err limits of
-``doc/design_notes.rst`` (Landing window and band_err limits) changed, and the search of the last
-corner, fs_1v98_85c, may have; band_err is not in the table, and the limits move no other figure. No crossing misses a locked row of the specification nominally: the search ends within
-384.3 to 420.0 MHz at 1.0 V in 60 reference cycles everywhere, the selected band covers 360 to
-440 MHz everywhere, and the gain ratio is at most 1.594 (ss_rclow_1v62_85c, against 1.6; 1.523
-at fs_1v62_85c). The selected code spans the whole DAC, from code 0 (ff_1v62_m20c, sf_1v62_m20c,
-sf_1v98_m20c, ss_rclow_1v98_m20c) to code 7 (ss_1v62_85c, fs_1v62_85c).
+``crossings_extracted.rst`` holds the grid of commit dca0b2d, all of it from that one committed
+state: ``make -j8 crossings CROSSINGS_NETLIST=extracted CROSSINGS_SAMPLED="ss_1v62_85c ss_1v98_85c
+fs_1v62_85c" CROSSINGS_SAMPLE_JOBS=3`` on 8 cores, 37 minutes of wall time from the first corner's
+start to the last one's end (4 h 16 min summed over the corners). Besides the 22 crossings it runs
+ss_1v62_m20c, tt_1v62_m20c and tt_1v62_85c, the other points of the headroom budget at 1.62 V.
 
-The margins are thin where the band's span is short, at the hot crossings of 1.62 V:
-fs_1v62_85c keeps 20.1 MHz at 0.8 V and 0.1 MHz at 1.2 V, ss_1v62_85c 7.1 and 4.4 MHz,
-ff_rchigh_1v62_85c 20.6 and 18.6 MHz. These are the three weakest crossings, and the mismatch
-samples ran there. After mismatch the worst sample keeps 0.79 and 0.96 MHz at ss_1v62_85c and
-3.02 and 15.87 MHz at ff_rchigh_1v62_85c (where the samples' searches ended on codes 6 and 7),
-and at fs_1v62_85c one sample reaches only 436.5 MHz at 1.2 V, 3.5 MHz short of 440 MHz, while
-its worst margin at 0.8 V is 13.05 MHz. None of the three keeps the 10 MHz at both ends that every
-sample should keep. Their spans, 91.5 to 119.2 MHz, are below the 80 MHz plus step plus 30 MHz
-that landing anywhere in the search's window needs (``doc/design_notes.rst``, Landing window and
-band_err limits), so coverage there rests on where the search lands. Both are listed in
-``signoff/pending`` (span_slow_end, crossing_mismatch_margin).
+No point misses a locked row of the specification nominally: the search ends within 381.3
+(ff_1v62_m20c) to 419.2 MHz (sf_1v98_m20c) at 1.0 V in 60 reference cycles everywhere, the
+selected band keeps at least 30.3 MHz below 360 MHz at 0.8 V (ss_1v98_85c) and 28.7 MHz above
+440 MHz at 1.2 V (ss_1v62_85c), the gain ratio is at most 1.243 (ss_rclow_1v62_85c), and the wake
+error at most 0.105% (ff_1v98_m20c). The selected code runs from code 1 (ff_1v62_m20c) to code 7
+(ss_1v62_85c, ss_1v98_85c, ff_rchigh_1v98_85c, fs_1v62_85c, fs_1v98_85c).
+
+The three crossings with the least nominal margin are ss_1v62_85c (28.7 MHz), ss_1v98_85c (30.3)
+and fs_1v62_85c (35.0), and the mismatch samples ran there. The worst sample keeps 20.91 and
+24.40 MHz at 0.8 and 1.2 V at ss_1v62_85c, 19.14 and 28.26 MHz at ss_1v98_85c (where the samples'
+searches ended on codes 6 and 7), and 32.96 and 31.10 MHz at fs_1v62_85c, so every sample keeps
+the 10 MHz of the project rows, and the 15 MHz aim, at both ends.
+
+The span f(1.2 V) - f(0.8 V) of the selected band is 142.8 MHz (ss_1v62_85c) to 263.3 MHz
+(ff_1v62_m20c). Against 80 MHz plus the step plus one count plus 30 MHz, with the step at the
+landing code from the matrix of ``doc/band_plan.rst`` (the plan bench, not this grid), it keeps
+1.7 MHz at ss_1v62_85c, 2.8 MHz at ff_rchigh_1v98_85c and 4.5 MHz at fs_1v98_85c, and misses by
+1.2 MHz at ss_1v98_85c (149.7 MHz against 150.9 MHz); every other point keeps 16 MHz or more. The
+miss stays listed in ``signoff/pending`` (span_slow_end).
 
 The block benches read the headroom at code 7 and 1.2 V control, the largest current in use at
-each corner. Every crossing is short of the 50 mV budget: the ring's PMOS cascode is 65 to 399 mV
-into triode (worst at ss_rclow_1v62_85c), the mirror cascode up to 361 mV (fs_1v98_85c),
-and the NMOS starver keeps -24.8 mV at ss_rclow_1v62_85c and 5.1 mV at fs_1v62_85c. These are
-listed in ``signoff/pending`` with the attempts to meet them. Power and power-down current were
-not run at the crossings.
+each point, on the schematics. At the 17 points of 1.62 V the ring's PMOS starver keeps 24.6 mV at
+ff_1v62_85c and 53.5 mV or more elsewhere, the NMOS starver 34.4 mV at ss_rclow_1v62_85c and
+84.7 mV or more elsewhere; the V-to-I input keeps 57.0 mV (sf_1v62_85c), the standing sink 321.5 mV
+and the DAC units 482.6 mV or more. The mirror device falls to -104.9 mV and its half copy to
+-109.2 mV at ff_1v62_85c, and the mirror cascode to -44.3 mV at fs_1v62_85c (-122.7 mV at
+fs_1v98_85c). These stay listed in ``signoff/pending`` (headroom_ring, headroom_mirror_cascode).
+Power and power-down current were not run at the crossings.
+
+What moved against the grid before the band plan (``crossings_extracted_cascode.rst``, the ring
+with its PMOS cascode, a 1:1 mirror and a band offset of one unit): the
+smallest nominal margin rose from 0.1 MHz (fs_1v62_85c at 1.2 V) to 28.7 MHz, the worst sample
+from -3.48 MHz (fs_1v62_85c) to 19.14 MHz, the shortest span from 91.5 to 142.8 MHz, and the
+largest gain ratio fell from 1.594 to 1.243. The ring's PMOS cascode, up to 399.3 mV in triode,
+is gone; at 1.62 V the worst PMOS starver went from -246.2 to 24.6 mV (both at ff_1v62_85c) and
+the worst NMOS starver from -24.8 to 34.4 mV (both at ss_rclow_1v62_85c). The mirror cascode went
+from -286.5 to -44.3 mV at 1.62 V (fs_1v62_85c) and from -361.3 to -122.7 mV at 1.98 V
+(fs_1v98_85c); the mirror device from -153.7 mV (fs_1v62_85c) to -104.9 mV (ff_1v62_85c).
 
 Tables
 ------
 
-``crossings_schematic.rst`` holds an earlier run at seven crossings, on the schematics before the
-core was drawn and before the band offset in the mirror. ``crossings_extracted.rst`` holds the
-grid on the design as it stands, with the drawn blocks extracted.
+``crossings_extracted.rst`` holds the grid on the design as it stands, with the drawn blocks
+extracted. ``crossings_extracted_cascode.rst`` holds the grid before the band plan over the grid,
+at the commits it names, with the ring's PMOS cascode. ``crossings_schematic.rst`` holds an earlier
+run at seven crossings, on the schematics before the core was drawn and before the band offset in
+the mirror.
 
 .. include:: crossings_extracted.rst
+
+.. include:: crossings_extracted_cascode.rst
 
 .. include:: crossings_schematic.rst

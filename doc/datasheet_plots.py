@@ -114,8 +114,12 @@ def gain(run, run_name, out):
     save(figure, out, "gain")
 
 
+BIAS_CORNER = "ss_1v62_m20c"
+BIAS_STYLE = {"vbref": "tab:purple", "vbp": "tab:orange", "vbpc": "tab:brown", "vbn": "tab:cyan"}
+
+
 def wake(run, run_name, out):
-    figure, (left, right) = plt.subplots(1, 2, figsize=SIZE)
+    figure, (left, right, bias) = plt.subplots(1, 3, figsize=(SIZE[0] * 1.35, SIZE[1]))
     for corner in CORNERS:
         data = table(run, "wake", corner)
         trace = vcomeas.wake_trace(data, span=600e-9)
@@ -136,6 +140,21 @@ def wake(run, run_name, out):
     right.axhline(1.0, color="0.4", linestyle=":", linewidth=0.8)
     left.set_ylabel("frequency of each period, MHz")
     right.set_ylabel("error against the settled frequency, %")
+    # bias nodes inside the core at the slowest corner, as the wake bench writes them
+    data = table(run, "wake", BIAS_CORNER)
+    time = vcomeas.column(data, "time")
+    enable = vcomeas.last_crossing(time, vcomeas.column(data, "v(pd)"), vcomeas.supply(data) / 2, "fall")
+    final, _ = vcomeas.wake_figures(data)
+    chosen = [k for k, t in enumerate(time) if enable - 5e-9 <= t <= enable + 60e-9]
+    for name, colour in BIAS_STYLE.items():
+        value = vcomeas.column(data, vcomeas.BIAS[name])
+        bias.plot([(time[k] - enable) * 1e9 for k in chosen], [value[k] for k in chosen], color=colour,
+                  linewidth=1.0, label=f"{name}, within 1% after {final[name + '_settle_ns']:.1f} ns")
+    bias.set_xlabel("time after enable, ns")
+    bias.set_ylabel("node voltage, V")
+    bias.set_title(f"bias nodes at {BIAS_CORNER}", fontsize=9)
+    bias.grid(alpha=0.3)
+    bias.legend(fontsize=7)
     figure.suptitle("Wake from power-down, searched code held (wake bench)", fontsize=10)
     footer(figure, run_name, EXTRACTED)
     figure.tight_layout(rect=(0, 0.06, 1, 1))

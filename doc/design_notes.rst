@@ -349,7 +349,7 @@ parameter sets): a window 27 to 50 MHz wide.
 
 The selected band keeps 15 MHz at both ends when f(1.0 V) lies between 455 MHz - U and
 345 MHz + L, where L = f(1.0) - f(0.8) and U = f(1.2) - f(1.0) are its lower and upper half-spans.
-Read from the extracted grid of ``doc/crossings_extracted.rst`` and the three sign-off corners,
+Read from the extracted grid of ``doc/crossings_extracted_cascode.rst`` and the three sign-off corners,
 that interval is up to 117 MHz wide (ss_rclow_1v98_m20c) and 9 to 15 MHz wide at the hot slow
 ones (401.0 to 410.2 MHz at ff_rchigh_1v62_85c, 401.4 to 415.1 MHz at ss_rclow_1v62_85c, 397.2 to
 412.5 MHz at ss_1v62_m20c), and empty at ss_1v62_85c (413.8 to 395.3 MHz, span 91.5 MHz) and
@@ -422,6 +422,17 @@ cascode and a W = 0.42, L = 0.35 lvt diode, which splits the shortfall. headroom
 stays open with these three attempts (lvt mirror with wider cascodes and the diode sweep, a
 regular-threshold mirror at L = 0.15, and the lvt mirror at the plan's W = 48.48).
 
+**Wider starvers and mirror.** With the plan built, the grid (``doc/crossings.rst``) left the
+ring's PMOS starver at 24.6 mV of V_DS - V_DSAT at ff_1v62_85c and the NMOS starver at 34.4 mV at
+ss_rclow_1v62_85c, code 7 and 1.2 V. A copy of the cells with the starvers, the mirror device, its
+half copy and the vbn diode all 1.5 times wider (same copy ratios and lengths) ran the ring bench
+at those two points (schematic, scratch copy, not kept). The PMOS starver rose to 52.4 and
+77.2 mV, but the NMOS starver went to 119.3 and 29.8 mV, lower at ss_rclow_1v62_85c than before,
+and the mirror device and cascode moved to -56.2 and -28.0 mV at ff_1v62_85c. The ring also ran
+9 to 12% faster at 110 uA (399.96 against 366.7 MHz, 461.6 against 410.9 MHz), which moves every
+landing code of the band plan. The cells stay as built; this is the third attempt on the new
+plan for headroom_ring and the fourth for headroom_mirror_cascode.
+
 **The plan.** With the new ring at a 1:1 mirror and the old band offset of one unit, code 7 at
 1.2 V at ff_1v98_85c needed 281 uA on the schematics, outside the measured range, and the fast
 points landed at code 0 above the window. A search over the mirror ratio, the unit and the
@@ -445,6 +456,28 @@ window at every point (doc/band_plan.rst). The mirror went back to W=40, a 1:1 c
 the span is 7.8 MHz short. The three plans on the way (schematic, the same cells extracted, and
 the extracted search) are the attempts for span_slow_end in signoff/pending. A V-to-I swing 1.2 to
 1.4 times larger (a shorter R_s) closes the window ends in the script, and vco_vi is drawn.
+
+**The next lever, not tried on the transistors.** A shorter R_s was worked through on paper only.
+The band currents copy vbref and do not depend on R_s, so their noise moves the frequency by
+dF/dI times their own current noise whatever the V-to-I's transconductance G = 1/R_s; only the
+V-to-I's own devices refer their noise through K, which grows like G. ``doc/noise_split.py`` on
+the noise bench's deck at tt_1v80_27c of the sign-off run of dca0b2d (extracted core) puts 0.45%
+of the noise power at vctrl on R_s and 0.10% on the eight lvt input fingers, so a G 1.4 times
+larger moves the estimate by about 10 log10(0.9945 + 0.0055 x 1.96) = +0.02 dB; the phase-noise
+row is no reason against it. The costs that remain are the redraw of vco_vi, a vi_gain window
+centred on the new G, more current at 1.2 V control in the power row, and a less degenerated input
+(a larger gain ratio); none of them was measured. span_slow_end and crossing_mismatch_margin stay
+in signoff/pending with the three plans above as their attempts, and R_s is where the next plan
+starts.
+
+**The grid on the plan as built.** ``make crossings`` at dca0b2d with the core extracted kept
+every point inside every locked row, with 28.7 MHz at the nearer end at worst (ss_1v62_85c at
+1.2 V), where the grid before the plan kept 0.1 MHz, and ten mismatch samples at each of the
+three weakest crossings kept 19.1 MHz or more. The project rows cover_low_mismatch_ss and
+cover_high_mismatch_ss are met in the sign-off (339.2 and 480.9 MHz at worst). The span at
+ss_1v98_85c stays 1.2 MHz short of its need. The script had put the short point at ss_1v62_85c,
+where the whole circuit's code 7 spans 142.8 MHz against 138.8 MHz for the same code in the
+script, and 1.7 MHz over its need.
 
 **band_err limits.** With the window known at every point, a band that lands at code 7 at the
 bottom of the window (391 to 394 MHz at 1.0 V at the slow hot points) counts 31 or 32 while it

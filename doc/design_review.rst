@@ -349,7 +349,7 @@ CI run named in the README, on the extracted core.
      - The band plan was chosen at tt and checked afterwards, so no mirror ratio and offset covered both sign-off extremes with the redesigned stage.
      - high
      - benches/band_plan.py reads the plan bench at the 25 points and prints the matrix; the ring, the mirror ratio and the offset were chosen with it before the cells changed.
-     - make band-plan on the extracted blocks (doc/band_plan.rst): 17.9 MHz or more at both ends on every landing code, 20 of 25 points ok; the window ends miss 15 MHz at ss_1v62_85c (4.2 MHz) and ss_1v98_85c (12.1 MHz), listed (span_slow_end).
+     - make band-plan on the extracted blocks (doc/band_plan.rst): 17.9 MHz or more at both ends on every landing code, 20 of 25 points ok; the window ends miss 15 MHz at ss_1v62_85c (4.2 MHz) and ss_1v98_85c (12.1 MHz). make crossings, extracted (doc/crossings_extracted.rst): 28.7 MHz at worst nominally, 19.1 MHz at worst over the samples; the span at ss_1v98_85c 1.2 MHz short of its need, listed (span_slow_end).
    * - R29
      - At ss_1v62_85c the ring fitted an unstarved f_max of 1.0 GHz, so its own gain factor was about a third at the top of the band.
      - high
@@ -364,7 +364,7 @@ CI run named in the README, on the extracted core.
      - The crossings grid came from more than one state of the design.
      - medium
      - make crossings runs from one committed state; the document names it.
-     - make crossings of the commit named in doc/crossings_extracted.rst.
+     - make crossings of commit dca0b2d, every point and sample from that commit (doc/crossings_extracted.rst).
    * - R32
      - Block-bench tests that expect no figure passed when ngspice stopped, and vi_dac.sp had no known-answer tests.
      - medium
@@ -399,12 +399,12 @@ CI run named in the README, on the extracted core.
      - The headroom budget left out the V-to-I input, the sink and the DAC units.
      - medium
      - The ring bench prints their margins at code 7 and 1.2 V.
-     - ring bench in make crossings at the 14 points of 1.62 V (doc/crossings_extracted.rst).
+     - ring and vi_dac benches in make crossings at the 17 points of 1.62 V, schematic (doc/crossings_extracted.rst): V-to-I input 57.0 mV at worst (sf_1v62_85c), sink 321.5 mV, DAC units 482.6 mV.
    * - D1
      - The hot lvt mirror device cannot give its cascode 50 mV: at ff_1v62_85c V_SG of 0.59 V against V_DSAT of 0.30 and 0.25 V; the vbpc bias does not follow the mirror current, and a 0.147 um^2 bias diode mismatches by about 13 mV (sigma).
      - medium
      - Confirmed; no bias of a pfet_01v8_lvt mirror meets the wide-swing condition hot (its threshold is 0.14 V at fs_1v62_85c), and a regular-threshold mirror breaks the V-to-I input at sf_1v62_m20c. The mirror keeps a W=48 cascode and a W=0.42, L=0.35 diode. A tracking bias current and a larger diode were not tried.
-     - ring bench in make crossings (doc/crossings_extracted.rst); listed as headroom_mirror_cascode.
+     - ring bench in make crossings, schematic (doc/crossings_extracted.rst): at 1.62 V the mirror device -104.9 mV (ff_1v62_85c) and the cascode -44.3 mV (fs_1v62_85c); listed as headroom_mirror_cascode.
    * - D2
      - ERR_LOW of 32 flags a code-7 band at the bottom of the window that still covers 440 MHz.
      - medium
@@ -440,26 +440,26 @@ Run times
 ---------
 
 The times below are the wall time of each run in the ``signoff run signoff/vco.toml`` that
-``.ci/run`` made of commit 9d40c67 in a clean clone on 8 cores, read from the file times of each
+``.ci/run`` made of commit dca0b2d in a clean clone on 8 cores, read from the file times of each
 run's folder in ``build/signoff/vco/spec`` (from its deck to its last output). The spec stage took
-874 s, the faults 291 s, and the whole of ``.ci/run`` 1347 s (22 min 27 s). The longest single run
-is research at tt_1v80_27c, 229 s; the ten mismatch samples of the sweep at ss_1v62_m20c added with
-the rows cover_low_mismatch_ss and cover_high_mismatch_ss take 127 to 140 s each, and the pushing
-bench 113 to 122 s a corner.
+831 s, the faults 273 s, and the whole of ``.ci/run`` 1380 s (23 min 0 s). The longest single run
+is research at tt_1v80_27c, 211 s, inside the 6-minute cap; the ten mismatch samples of the sweep at
+ss_1v62_m20c added with the rows cover_low_mismatch_ss and cover_high_mismatch_ss take 118 to 133 s
+each, and the pushing bench 113 to 129 s a corner.
 
 ========================  ============  ============  ============
 bench                     tt_1v80_27c   ss_1v62_m20c  ff_1v98_85c
 ========================  ============  ============  ============
-search                    121 s         115 s         133 s
-sweep                     133 s         120 s         131 s
-sweep, 10 samples         130 to 134 s  127 to 140 s
-wake                      192 s         178 s         188 s
-pushing                   122 s         113 s         121 s
-power                     192 s
-pdcurrent                 216 s         211 s         226 s
-noise                     147 s         134 s         147 s
-research                  229 s
-model                     189 s         167 s         175 s
-logic (no corners)        80 s
-flow (no corners)         155 s
+search                    120 s         107 s         124 s
+sweep                     123 s         113 s         124 s
+sweep, 10 samples         123 to 130 s  118 to 133 s
+wake                      184 s         170 s         184 s
+pushing                   129 s         113 s         120 s
+power                     173 s
+pdcurrent                 185 s         188 s         200 s
+noise                     137 s         120 s         136 s
+research                  211 s
+model                     183 s         162 s         173 s
+logic (no corners)        87 s
+flow (no corners)         104 s
 ========================  ============  ============  ============

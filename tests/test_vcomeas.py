@@ -249,11 +249,21 @@ def test_research_two_searches(tmp_path):
     assert figures["vdd2"] == pytest.approx(1.62)
 
 
-def wake_table(tau, enable=2e-6, final=400e6, dt=20e-12):
+# bias nodes of the wake table: settled level, first-order step after enable as a share of that
+# level, and time constant
+WAKE_BIAS = {
+    "vbref": (0.70, -0.5, 5e-9),
+    "vbp": (1.20, -0.2, 10e-9),
+    "vbpc": (0.80, 0.3, 20e-9),
+    "vbn": (0.60, -0.5, 8e-9),
+}
+
+
+def wake_table(tau, enable=2e-6, final=400e6, dt=20e-12, bias=None):
     time = grid(enable + 700e-9, dt)
     freq = [final * (1 - 0.1 * math.exp(-(t - enable) / tau)) if t >= enable else 0.0 for t in time]
     phase = integrate(time, freq)
-    return {
+    columns = {
         "time": time,
         "v(vdd)": [VDD] * len(time),
         "v(pd)": [step(t, enable, VDD, 0.0) for t in time],
@@ -262,6 +272,48 @@ def wake_table(tau, enable=2e-6, final=400e6, dt=20e-12):
         "v(band1)": [VDD] * len(time),
         "v(band2)": [0.0] * len(time),
     }
+    for name, (level, share, constant) in (bias or WAKE_BIAS).items():
+        columns[f"v(xcore.{name})"] = [
+            level * (1 + share * math.exp(-(t - enable) / constant)) if t >= enable else level * (1 + share)
+            for t in time]
+    return columns
+
+
+def bias_settle_ns(share, constant):
+    """Time for a first-order step to come within 1% of its level."""
+    return constant * math.log(abs(share) / 0.01) * 1e9
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_wake_bias_known_answer(tmp_path, swap):
+    bias = dict(WAKE_BIAS)
+    if swap:
+        # unequal time constants in both orders: each figure must follow its own node
+        bias["vbp"], bias["vbpc"] = (1.20, -0.2, 20e-9), (0.80, 0.3, 10e-9)
+    table = vcomeas.read_table(write_table(tmp_path / "wake.dat", wake_table(50e-9, bias=bias)))
+    figures, _ = vcomeas.wake_figures(table)
+    for name, (level, share, constant) in bias.items():
+        # averages over whole periods of about 2.6 ns end a little after the point value does
+        assert figures[f"{name}_settle_ns"] == pytest.approx(bias_settle_ns(share, constant), abs=4.0), name
+    # vbp starts 20% below 1.2 V; its first period average lies a few percent above that
+    assert figures["vbp_undershoot_mv"] == pytest.approx(240.0 * math.exp(-1.5e-9 / bias["vbp"][2]), rel=0.1)
+
+
+def test_wake_bias_above_its_level_has_no_undershoot(tmp_path):
+    bias = dict(WAKE_BIAS)
+    bias["vbp"] = (1.20, 0.2, 10e-9)
+    table = vcomeas.read_table(write_table(tmp_path / "wake.dat", wake_table(50e-9, bias=bias)))
+    figures, _ = vcomeas.wake_figures(table)
+    assert figures["vbp_undershoot_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["vbp_settle_ns"] == pytest.approx(bias_settle_ns(0.2, 10e-9), abs=4.0)
+
+
+def test_wake_needs_every_bias_node(tmp_path):
+    columns = wake_table(50e-9)
+    del columns["v(xcore.vbpc)"]
+    table = vcomeas.read_table(write_table(tmp_path / "wake.dat", columns))
+    with pytest.raises(vcomeas.MeasureError, match="vbpc"):
+        vcomeas.wake_figures(table)
 
 
 @pytest.mark.parametrize("tau", [50e-9, 100e-9])

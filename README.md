@@ -21,81 +21,86 @@ once after enable with the control held at 1.0 V. The macro wakes from power-dow
 ## Results
 
 Every figure below comes from the `signoff run` of each configuration that `.ci/run` made of
-commit 554e084 in a clean clone (21 min 31 s on 8 cores). The whole-circuit rows (`signoff/vco.toml`) run with vco_vi, vco_dac and vco_ring
-extracted from their layouts (capacitance only) and vco_mirror and vco_buf on the schematic with
-estimated wire loads, so every figure in the first table is *extracted core*. signoff labels these
-rows "met on the schematic", because two blocks have no layout. The logic is co-simulated in
-Icarus, and runs as kit transistor cells in the power-down bench and in the logic part of the
-power bench. The model rows come from the model bench, which fits the real-number model to the
-transistors at each corner and runs it in Icarus; the flow rows come from one run of the stock
-ORFS flow, timed at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5%
-derate. `signoff/vco.toml` ends SIGNOFF OPEN: every locked row is met at the three corners, and
-the one failing item, the project row that asks ten mismatch samples at ss_1v62_m20c to keep
-10 MHz below 360 MHz, is listed in `signoff/pending`. The project's own open items (the headroom budget
-of the ring and mirror at code 7 and 1.2 V, the band's span at the hot crossings of 1.62 V, and the
-untested figures of the block benches) stay listed in `signoff/pending`.
+commit dca0b2d in a clean clone (23 min 0 s on 8 cores; the later commits change only documents
+and `signoff/pending`). The whole-circuit rows (`signoff/vco.toml`) run with vco_vi, vco_dac and
+vco_ring extracted from their layouts (capacitance only) and vco_mirror and vco_buf on the
+schematic with estimated wire loads, so every figure in the first table is *extracted core*.
+signoff labels these rows "met on the schematic", because two blocks have no layout. The logic is
+co-simulated in Icarus, and runs as kit transistor cells in the power-down bench and in the logic
+part of the power bench. The model rows come from the model bench, which fits the real-number
+model to the transistors at each corner and runs it in Icarus; the flow rows come from one run of
+the stock ORFS flow, timed at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with
+a 5% derate. `signoff/vco.toml` ends SIGNOFF PASS: every locked row is met at the three corners,
+and so are the project rows cover_low_mismatch_ss and cover_high_mismatch_ss. The stretch row
+pushing_local is missed at all three corners and is printed as missed. The project's own open
+items (the headroom budget of the ring and mirror at code 7 and 1.2 V, the band's span at the hot
+crossings of 1.62 V, the margins after mismatch there, and the untested figures of the block
+benches) stay listed in `signoff/pending`.
 
 | figure | limit | aim | tt_1v80_27c | ss_1v62_m20c | ff_1v98_85c |
 |---|---|---|---|---|---|
-| frequency at 1.0 V after the search, MHz (`search.freq_mhz`) | 360 to 440 at tt, 340 to 460 at all | 400 | 409.8 | 406.9 | 391.0 |
-| band code found (`search.code`) | | | 3 | 5 | 2 |
+| frequency at 1.0 V after the search, MHz (`search.freq_mhz`) | 360 to 440 at tt, 340 to 460 at all | 400 | 393.1 | 407.8 | 395.6 |
+| band code found (`search.code`) | | | 4 | 6 | 4 |
 | reference cycles to done (`search.cycles`) | at most 64 | 61 | 60 | 60 | 60 |
-| largest over smallest local gain, 0.8 to 1.2 V (`sweep.gain_ratio`) | at most 1.6 | 1.3 | 1.26 | 1.31 | 1.10 |
-| frequency at 0.8 V, MHz (`sweep.f_low_mhz`) | at most 360 | 345 | 320.3 | 339.4 | 294.1 |
-| frequency at 1.2 V, MHz (`sweep.f_high_mhz`) | at least 440 | 455 | 488.1 | 464.7 | 482.7 |
-| frequency error 150 ns after enable, % (`wake.error_pct`) | at most 1 | | 0.003 | 0.048 | 0.058 |
-| time to within 1% after enable, ns (`wake.settle_ns`) | | 50 | 38.5 | 45.1 | 28.7 |
-| power at 400 MHz, mW (`power.total_mw`) | at most 1.2 at tt | 0.6 | 0.941 | not run | not run |
-| power-down current, uA (`pdcurrent.idd_ua`) | at most 2 | 0.5 | 0.023 | 0.017 | 0.530 |
-| phase noise at 1 MHz, estimate from `.noise`, dBc/Hz (`noise.pn_1mhz_dbc`, stretch) | at most -85 | -90 | -87.5 | -88.6 | -87.6 |
-| duty cycle, % (`search.duty_pct`, stretch) | 45 to 55 | | 48.3 | 50.6 | 47.2 |
-| frequency after a second search at 1.62 V, MHz (`research.freq_mhz2`) | 360 to 440 | | 405.9 | | |
+| largest over smallest local gain, 0.8 to 1.2 V (`sweep.gain_ratio`) | at most 1.6 | 1.3 | 1.05 | 1.13 | 1.06 |
+| frequency at 0.8 V, MHz (`sweep.f_low_mhz`) | at most 360 | 345 | 292.1 | 321.2 | 300.7 |
+| frequency at 1.2 V, MHz (`sweep.f_high_mhz`) | at least 440 | 455 | 491.4 | 488.8 | 492.7 |
+| tuning gain K at lock, 1.0 V, MHz/V (`noise.gain_mhz_per_v`) | | | 498.7 | 419.5 | 484.1 |
+| frequency error 150 ns after enable, % (`wake.error_pct`) | at most 1 | | 0.100 | 0.030 | 0.008 |
+| time to within 1% after enable, ns (`wake.settle_ns`) | | 50 | 24.4 | 29.9 | 20.3 |
+| power at 400 MHz, mW (`power.total_mw`) | at most 1.2 at tt | 0.6 | 0.950 | not run | not run |
+| power-down current, uA (`pdcurrent.idd_ua`) | at most 2 | 0.5 | 0.024 | 0.017 | 0.687 |
+| phase noise at 1 MHz, estimate from `.noise`, dBc/Hz (`noise.pn_1mhz_dbc`, stretch) | at most -85 | -90 | -86.2 | -86.0 | -86.3 |
+| duty cycle, % (`search.duty_pct`, stretch) | 45 to 55 | | 49.1 | 50.5 | 48.2 |
+| frequency after a second search at 1.62 V, MHz (`research.freq_mhz2`) | 360 to 440 | | 402.4 | | |
 | unknown outputs after reset, Icarus (`logic.reset_unknowns`) | 0 | | 0, run once with no corners | | |
-| failed checks of the band search around the model, five committed sets (`logic.failures`) | 0 | | 0, run once with no corners | | |
-| model against transistors, worst of nine points, % (`model.error_pct`) | at most 2 | 1 | 0.83 | 0.50 | 0.56 |
+| failed checks of the band search around the model, five committed sets (`logic.failures`) | 0 | | 0 of 338, run once with no corners | | |
+| model against transistors, worst of nine points, % (`model.error_pct`) | at most 2 | 1 | 0.66 | 1.05 | 0.83 |
 | band search around the fitted model, failed checks (`model.logic_failures`) | 0 | | 0 | 0 | 0 |
-| code 7 at 1.0 V, fastest clock of a search, MHz (`model.freq_code7_mhz`) | below 625, the flow's clk_vco | | 501.8 | 436.1 | 549.0 |
+| code 7 at 1.0 V, fastest clock of a search, MHz (`model.freq_code7_mhz`) | below 625, the flow's clk_vco | | 482.0 | 428.1 | 501.6 |
 | flow: routing DRC and antenna violations (`flow.violations`) | 0 | | 0, run once with no corners | | |
-| flow: worst setup slack, ns (`flow.setup_slack_ns`) | at least 0 | positive | 0.181 (slow Liberty) | | |
-| flow: worst hold slack, ns (`flow.hold_slack_ns`) | at least 0 | positive | 0.094 (fast Liberty) | | |
-| worst of ten mismatch samples at 0.8 V, MHz (`cover_low_mismatch_ss`, project row) | at most 350 | | | 357.5 (listed) | |
-| worst of ten mismatch samples at 1.2 V, MHz (`cover_high_mismatch_ss`, project row) | at least 450 | | | 460.4 | |
-| largest local supply pushing over 90 mV steps, MHz/V (`pushing.max_local_mhz_per_v`, stretch) | at most 100 | | 86.2 | 201.3 | 91.9 |
+| flow: worst setup slack, ns (`flow.setup_slack_ns`) | at least 0 | positive | 0.205 (slow Liberty) | | |
+| flow: worst hold slack, ns (`flow.hold_slack_ns`) | at least 0 | positive | 0.100 (fast Liberty) | | |
+| worst of ten mismatch samples at 0.8 V, MHz (`cover_low_mismatch_ss`, project row) | at most 350 | | | 339.2 | |
+| worst of ten mismatch samples at 1.2 V, MHz (`cover_high_mismatch_ss`, project row) | at least 450 | | | 480.9 | |
+| largest local supply pushing over 90 mV steps, MHz/V (`pushing.max_local_mhz_per_v`, stretch) | at most 100 | | 110.6 | 129.4 | 105.4 |
 
-With ten fixed-seed mismatch samples at tt_1v80_27c, the frequency at 0.8 V is at most 321.6 MHz
-and the frequency at 1.2 V at least 469.6 MHz, so every sample keeps more than 15 MHz of margin at
-both ends. At ss_1v62_m20c the nominal margins are 20.6 and 24.7 MHz, and ten samples there
-reach 333.6 to 357.5 MHz at 0.8 V and 460.4 to 477.2 MHz at 1.2 V: all within the limits, three
-with less than 10 MHz to spare at 0.8 V. The supply pushing at the searched code peaks at
-201.3 MHz/V between 1.62 and 1.71 V at ss_1v62_m20c, over the 100 MHz/V of its stretch row. The power of 0.941 mW holds
-0.864 mW of the analog macro at 480 uA and 0.077 mW of the logic as kit cells after done
-(42.8 uA); it is within its limit of 1.2 mW and misses the 0.6 mW aim, mostly because the drawn
-ring needs more current for 400 MHz. The aims for the gain ratio (1.31 at ss_1v62_m20c) and the
-power-down current (0.53 uA at ff_1v98_85c) are missed narrowly, and the phase-noise estimate
-misses its aim of -90 dBc/Hz by 2.5 dB at tt; `doc/design_notes.rst` says why. The cascode
+With ten fixed-seed mismatch samples at tt_1v80_27c, the frequency at 0.8 V is at most 318.3 MHz
+and the frequency at 1.2 V at least 488.0 MHz, so every sample keeps more than 40 MHz of margin at
+both ends. At ss_1v62_m20c the nominal margins are 38.8 and 48.8 MHz, and the ten samples there
+keep at least 20.8 MHz below 360 MHz (339.2 MHz, sample 6) and 40.9 MHz above 440 MHz (480.9 MHz,
+sample 2). The tuning gain K at lock is the small-signal gain of the noise bench in the band that
+the search found. The supply pushing at the searched code peaks at 129.4 MHz/V between 1.62 and
+1.71 V at ss_1v62_m20c, over the 100 MHz/V of its stretch row, and reaches 110.6 and 105.4 MHz/V
+between 1.89 and 1.98 V at tt and ff. The power of 0.950 mW holds 0.873 mW of the analog macro at
+485.3 uA and 0.077 mW of the logic as kit cells after done (42.8 uA); it is within its limit of
+1.2 mW and misses the 0.6 mW aim, mostly because the drawn ring needs more current for 400 MHz. The
+aim for the power-down current is missed at ff_1v98_85c (0.687 uA), and the phase-noise estimate
+misses its aim of -90 dBc/Hz by 3.7 to 4.0 dB; `doc/design_notes.rst` says why. The cascode
 headroom budget of the mirror and the ring is not met; `signoff/pending` has the figures.
 
 Each drawn block has its own configuration of kind analog, which requires zero DRC errors (the
 kit's KLayout deck and Magic's full rules), an LVS match and its row, on the block extracted with
 resistance inside a testbench that carries its neighbours as schematics. All three end SIGNOFF
-PASS.
+PASS in the same `.ci/run`.
 
 | block | row | limit | tt_1v80_27c | ss_1v62_m20c | ff_1v98_85c | area, um^2 |
 |---|---|---|---|---|---|---|
-| vco_vi | G at 1.0 V, uA/V (`vi_gain.g_uav`) | 155 to 210 | 181.3 | 165.4 | 200.1 | 712 (26.5 x 26.9 um) |
-| vco_dac | bit current over weight times a unit copy, b0 / b1 / b2 (`dac_ratio.b*_ratio`) | 0.990 to 1.003 | 0.995 / 0.995 / 0.994 | 0.996 / 0.995 / 0.995 | 0.995 / 0.995 / 0.994 | 311 (16.3 x 19.1 um) |
-| vco_ring | C_eff = I / (f x vdd), fF (`ring_cap.ceff_ff`) | 200 to 425 | 287.5 | 222.9 | 387.3 | 1466 (43.1 x 34.1 um) |
+| vco_vi | G at 1.0 V, uA/V (`vi_gain.g_uav`) | 155 to 210 | 181.3 | 165.4 | 200.1 | 712.3 (26.5 x 26.9 um) |
+| vco_dac | bit current over weight times a unit copy, b0 / b1 / b2 (`dac_ratio.b*_ratio`) | 0.990 to 1.003 | 0.995 / 0.995 / 0.994 | 0.996 / 0.995 / 0.995 | 0.995 / 0.995 / 0.994 | 311.0 (16.3 x 19.1 um) |
+| vco_ring | C_eff = I / (f x vdd), fF (`ring_cap.ceff_ff`) | 206 to 431 | 293.5 | 225.7 | 393.5 | 1172.8 (43.1 x 27.2 um) |
 
-`make crossings` ran the 22 crossings of the specification's ranges beyond the sign-off corners
-with the core extracted, outside CI, and ten mismatch samples of the sweep at the three crossings
-with the least margin. No crossing misses a locked row nominally: the search ends within 384.3 to
-420.0 MHz at 1.0 V, the selected band covers 360 to 440 MHz, and the gain ratio is at most 1.594
-(ss_rclow_1v62_85c). The hot crossings of 1.62 V keep the least: 0.1 MHz above 440 MHz at 1.2 V
-at fs_1v62_85c and 4.4 MHz at ss_1v62_85c, where the band's span is 100.2 and 91.5 MHz. After
-mismatch ss_1v62_85c keeps 0.8 and 1.0 MHz at the two ends, and one sample at fs_1v62_85c reaches
-only 436.5 MHz at 1.2 V; these crossings lie beyond the sign-off corners and are listed. `doc/crossings.rst` has the matrix and
-the worst sample at each sampled crossing. Rows that are not met yet, and parts that are not built
-yet, are listed in `signoff/pending`.
+`make crossings` ran the 22 crossings of the specification's ranges beyond the sign-off corners,
+and the other points of the headroom budget at 1.62 V, with the core extracted, outside CI, from
+commit dca0b2d, with ten mismatch samples of the sweep at the three crossings with the least
+margin. No point misses a locked row nominally: the search ends within 381.3 to 419.2 MHz at
+1.0 V, the selected band keeps at least 30.3 MHz below 360 MHz and 28.7 MHz above 440 MHz, and the
+gain ratio is at most 1.243 (ss_rclow_1v62_85c). After mismatch the worst sample keeps 19.1 MHz
+(ss_1v98_85c at 0.8 V). The span of the selected band at ss_1v98_85c is 1.2 MHz short of 80 MHz
+plus the step plus one count plus 30 MHz, and the headroom budget of the ring starvers and the
+mirror is not met at some points of 1.62 V; both are listed in `signoff/pending`.
+`doc/crossings.rst` has the matrix, what moved against the grid before the band plan, and the
+worst sample at each sampled crossing.
 
 ![vco_ring layout](doc/figures/layout_vco_ring.png)
 

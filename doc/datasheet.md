@@ -63,7 +63,7 @@ starts on the next reference edges. It tries code 4, then a code two steps up or
 more step, and each trial counts the clock divided by four over 16 reference cycles. done rises 60
 or 61 reference cycles after the enable, which is about 1.2 us. The code stays in place until the
 next pd or rst_n, so the PLL can take over the control as soon as done is high.
-For example, at tt_1v80_27c the search tries codes 4, 2 and 3, keeps code 3 and gives 409.8 MHz
+For example, at tt_1v80_27c the search tries codes 4, 6 and 5, keeps code 4 and gives 393.1 MHz
 at 1.0 V control.
 
 With band_ovr = 1 the logic skips the search, applies band_in and raises done. A chip that has
@@ -78,9 +78,10 @@ is clamped to vss, and the reference is gated off inside the logic.
 
 ## Results
 
-The figures come from the `signoff run signoff/vco.toml` that `.ci/run` made of commit 554e084 in
-a clean clone (spec stage 832 s, faults 278 s, verdict SIGNOFF OPEN, with every locked row met and
-the one failing project row, cover_low_mismatch_ss, listed in `signoff/pending`). In every
+The figures come from the `signoff run signoff/vco.toml` that `.ci/run` made of commit dca0b2d in
+a clean clone (spec stage 831 s, faults 273 s, verdict SIGNOFF PASS, with every locked row and the
+project rows cover_low_mismatch_ss and cover_high_mismatch_ss met, and the stretch row
+pushing_local missed). The later commits change only documents and `signoff/pending`. In every
 whole-circuit bench vco_vi, vco_dac and vco_ring are extracted from their layouts (capacitance
 only), and vco_mirror and vco_buf are schematics with estimated wire loads. We call this the
 *extracted core*. signoff labels these rows "met on the schematic", because two blocks have no
@@ -88,52 +89,61 @@ layout. The supply pushing is a bench of the same run, described in its own sect
 
 | figure | limit | tt_1v80_27c | ss_1v62_m20c | ff_1v98_85c | netlist | bench |
 |---|---|---|---|---|---|---|
-| frequency at 1.0 V after the search, MHz | 360 to 440 at tt, 340 to 460 at every corner | 409.8 | 406.9 | 391.0 | extracted core | search |
-| band code found | | 3 | 5 | 2 | extracted core | search |
+| frequency at 1.0 V after the search, MHz | 360 to 440 at tt, 340 to 460 at every corner | 393.1 | 407.8 | 395.6 | extracted core | search |
+| band code found | | 4 | 6 | 4 | extracted core | search |
 | reference cycles to done | at most 64 | 60 | 60 | 60 | extracted core, logic co-simulated | search |
 | band_err after a good search | 0 (project row) | 0 | 0 | 0 | extracted core | search |
-| largest over smallest local gain, 0.8 to 1.2 V | at most 1.6 | 1.26 | 1.31 | 1.10 | extracted core | sweep |
-| local gain, smallest to largest, MHz/V | | 371 to 468 | 272 to 356 | 445 to 491 | extracted core | sweep |
-| frequency at 0.8 V, MHz (coverage) | at most 360 | 320.3 | 339.4 | 294.1 | extracted core | sweep |
-| frequency at 1.2 V, MHz (coverage) | at least 440 | 488.1 | 464.7 | 482.7 | extracted core | sweep |
-| worst of 10 mismatch samples at 0.8 V / 1.2 V, MHz | at most 360 / at least 440; at ss 350 / 450 (project rows) | 321.6 / 469.6 | 357.5 / 460.4 | not run | extracted core | sweep |
-| frequency error 150 ns after enable, % | at most 1 | 0.003 | 0.048 | 0.058 | extracted core | wake |
-| time to within 1% after enable, ns | | 38.5 | 45.1 | 28.7 | extracted core | wake |
-| power at 400 MHz, mW | at most 1.2 at tt | 0.941 | not run | not run | extracted core, logic as kit cells | power |
-| power-down current, uA | at most 2 | 0.023 | 0.017 | 0.530 | extracted core, logic as kit cells | pdcurrent |
-| phase noise at 1 MHz, estimate from .noise, dBc/Hz (stretch) | at most -85 | -87.5 | -88.6 | -87.6 | extracted core | noise |
-| duty cycle at the divider input, % (stretch) | 45 to 55 | 48.3 | 50.6 | 47.2 | extracted core | search |
-| model error against the transistors, % | at most 2 | 0.83 | 0.50 | 0.56 | model against extracted core | model |
-| code 7 at 1.0 V, the fastest clock of a search, MHz | at most 625 (project row) | 501.8 | 436.1 | 549.0 | extracted core | model |
-| code 7 at 1.2 V, the fastest output in use, MHz | | 565.3 | 488.6 | 618.3 | extracted core | model |
-| supply pushing, least-squares slope over 1.62 to 1.98 V, MHz/V | | -25.1 | +107.6 | -46.7 | extracted core | pushing |
-| supply pushing, largest local slope over 90 mV, MHz/V (stretch) | at most 100 (project row) | 86.2 | 201.3 | 91.9 | extracted core | pushing |
-| frequency after a second search at 1.62 V, MHz | 360 to 440 (project row) | 405.9 | not run | not run | extracted core | research |
+| largest over smallest local gain, 0.8 to 1.2 V | at most 1.6 | 1.05 | 1.13 | 1.06 | extracted core | sweep |
+| local gain, smallest to largest, MHz/V | | 485 to 507 | 392 to 441 | 463 to 489 | extracted core | sweep |
+| tuning gain K at lock (1.0 V, searched code, small-signal), MHz/V | | 498.7 | 419.5 | 484.1 | extracted core | noise |
+| frequency at 0.8 V, MHz (coverage) | at most 360 | 292.1 | 321.2 | 300.7 | extracted core | sweep |
+| frequency at 1.2 V, MHz (coverage) | at least 440 | 491.4 | 488.8 | 492.7 | extracted core | sweep |
+| worst of 10 mismatch samples at 0.8 V / 1.2 V, MHz | at most 360 / at least 440; at ss 350 / 450 (project rows) | 318.3 / 488.0 | 339.2 / 480.9 | not run | extracted core | sweep |
+| frequency error 150 ns after enable, % | at most 1 | 0.100 | 0.030 | 0.008 | extracted core | wake |
+| time to within 1% after enable, ns | | 24.4 | 29.9 | 20.3 | extracted core | wake |
+| power at 400 MHz, mW | at most 1.2 at tt | 0.950 | not run | not run | extracted core, logic as kit cells | power |
+| power-down current, uA | at most 2 | 0.024 | 0.017 | 0.687 | extracted core, logic as kit cells | pdcurrent |
+| phase noise at 1 MHz, estimate from .noise, dBc/Hz (stretch) | at most -85 | -86.2 | -86.0 | -86.3 | extracted core | noise |
+| duty cycle at the divider input, % (stretch) | 45 to 55 | 49.1 | 50.5 | 48.2 | extracted core | search |
+| model error against the transistors, % | at most 2 | 0.66 | 1.05 | 0.83 | model against extracted core | model |
+| code 7 at 1.0 V, the fastest clock of a search, MHz | at most 625 (project row) | 482.0 | 428.1 | 501.6 | extracted core | model |
+| code 7 at 1.2 V, the fastest output in use, MHz | | 573.7 | 506.8 | 596.8 | extracted core | model |
+| supply pushing, least-squares slope over 1.62 to 1.98 V, MHz/V | | -79.3 | +53.3 | -88.1 | extracted core | pushing |
+| supply pushing, largest local slope over 90 mV, MHz/V (stretch) | at most 100 (project row) | 110.6 | 129.4 | 105.4 | extracted core | pushing |
+| frequency after a second search at 1.62 V, MHz | 360 to 440 (project row) | 402.4 | not run | not run | extracted core | research |
 
 A few of these need a word. The limits are the specification's, except the three marked as
 project rows, which the sign-off configuration adds. signoff runs ten fixed-seed mismatch samples at
 tt_1v80_27c for the locked rows, and ten at ss_1v62_m20c for two project rows that ask 10 MHz to
-spare in every sample; there three samples keep less than 10 MHz at 0.8 V (357.5 MHz at worst),
-still within the 360 MHz limit. Power is specified at typical, so the power bench runs only there, with the control trimmed
-to 0.981 V for 402.0 MHz. It holds 0.864 mW of the analog macro (480.0 uA) and 0.077 mW of the
-logic as kit cells after done (42.8 uA). The second search (research bench) runs once at
-tt_1v80_27c, because the bench itself moves the supply from 1.80 to 1.62 V.
+spare in every sample; there the samples keep at least 20.8 MHz below 360 MHz and 40.9 MHz above
+440 MHz. Power is specified at typical, so the power bench runs only there, with the control
+trimmed to 1.013 V for 399.6 MHz. It holds 0.873 mW of the analog macro (485.3 uA) and 0.077 mW of
+the logic as kit cells after done (42.8 uA). The second search (research bench) runs once at
+tt_1v80_27c, because the bench itself moves the supply from 1.80 to 1.62 V; its first search, at
+1.80 V and 0.85 V control, ends on code 7 and its second, at 1.62 V and 1.0 V, on code 4 after
+61 reference cycles.
+
+K at lock is the small-signal gain from vctrl to the frequency in the band that the search found,
+as the noise bench computes it for the phase-noise estimate; a loop designer takes it, with the
+local gains of the sweep, for the loop's bandwidth and phase margin. It is lowest at ss_1v62_m20c
+(419.5 MHz/V) and highest at tt (498.7 MHz/V), a spread of 1.19 between corners, on top of the
+gain ratio inside each band.
 
 The phase noise is an estimate from .noise. ngspice has no periodic noise analysis, so the noise
 bench refers the small-signal noise of the vbp and vbn bias branches to vctrl and multiplies it by
-the tuning gain, L = K^2 S_v / (2 f^2). It reads 143.0, 167.9 and 123.7 nV/sqrt(Hz) at 1 MHz and
-418.5, 313.3 and 475.4 MHz/V at tt, ss and ff. The ring's own jitter is not in it.
+the tuning gain, L = K^2 S_v / (2 f^2). It reads 139.1, 168.0 and 141.4 nV/sqrt(Hz) at 1 MHz at
+tt, ss and ff, with the K above. The ring's own jitter is not in it.
 
 The model error is the largest of nine comparison points per corner that the fit has not used. It
-is worst at code 7 and 1.2 V at tt (565.3 MHz on transistors, 560.7 MHz in the model) and at code
-0 and 0.8 V at ss and ff. Around the model the band search ends at code 6 at ss_1v62_m20c, where
-the transistors find code 5. Code 6 runs at 421.8 MHz there, which puts its count within one of the
-search threshold, so either code is a correct result. The model bench's search check accepts both
-and reports 0 failed checks at every corner.
+is worst at code 0 and 0.8 V at every corner (at ss 167.2 MHz on transistors, 169.0 MHz in the
+model). Around the model the band search ends at code 5 at tt_1v80_27c, where the transistors find
+code 4. The two codes run at 393.2 and 423.2 MHz there, which puts the count of code 4 within one
+of the search threshold, so either code is a correct result. The model bench's search check
+accepts both and reports 0 failed checks at every corner.
 
 The code 7 limit of 625 MHz comes from the logic's timing. The fastest clock that the search can
 see must stay below the 1.60 ns clock of the band-search flow. That flow routes with no violation and
-keeps 0.181 ns of setup and 0.094 ns of hold slack over its slow and fast corners, and the
+keeps 0.205 ns of setup and 0.100 ns of hold slack over its slow and fast corners, and the
 logic's reset test sees no unknown output. The logic bench runs the band search around the model
 for the three corner sets and two sets that no band can serve, 338 checks in all, and none fails.
 
@@ -145,28 +155,29 @@ edges, about 100 ns a level, while the divider keeps its own supply. The frequen
 taken over its last 40 ns, and the pushing figure is the least-squares slope of frequency against
 vdd; the largest local slope is the largest |df/dvdd| between neighbouring levels, 90 mV apart.
 It is a bench of the sign-off (`benches/pushing.sp`, measured by `benches/vcomeas.py pushing`) and
-took 110 to 119 s a corner in that run. No row of the specification judges it; the project's stretch row
-pushing_local bounds the local slope at 100 MHz/V and prints its miss at ss_1v62_m20c.
+took 113 to 129 s a corner in that run. No row of the specification judges it; the project's
+stretch row pushing_local bounds the local slope at 100 MHz/V and prints its miss at all three
+corners.
 
-| vdd | tt_1v80_27c, code 3 | ss_1v62_m20c, code 5 | ff_1v98_85c, code 2 |
+| vdd | tt_1v80_27c, code 4 | ss_1v62_m20c, code 6 | ff_1v98_85c, code 4 |
 |---|---|---|---|
-| 1.62 V | 405.86 MHz | 406.93 MHz | 407.29 MHz |
-| 1.71 V | 410.45 MHz | 425.05 MHz | 408.65 MHz |
-| 1.80 V | 409.86 MHz | 437.64 MHz | 405.62 MHz |
-| 1.89 V | 405.03 MHz | 444.49 MHz | 399.25 MHz |
-| 1.98 V | 397.27 MHz | 445.64 MHz | 390.98 MHz |
-| slope | -25.1 MHz/V | +107.6 MHz/V | -46.7 MHz/V |
-| largest local slope | -86.2 MHz/V (1.89 to 1.98 V) | +201.3 MHz/V (1.62 to 1.71 V) | -91.9 MHz/V (1.89 to 1.98 V) |
+| 1.62 V | 402.41 MHz | 407.81 MHz | 427.02 MHz |
+| 1.71 V | 399.38 MHz | 419.45 MHz | 421.65 MHz |
+| 1.80 V | 393.09 MHz | 426.46 MHz | 414.14 MHz |
+| 1.89 V | 384.24 MHz | 428.85 MHz | 405.11 MHz |
+| 1.98 V | 374.28 MHz | 427.09 MHz | 395.63 MHz |
+| slope | -79.3 MHz/V | +53.3 MHz/V | -88.1 MHz/V |
+| largest local slope | -110.6 MHz/V (1.89 to 1.98 V) | +129.4 MHz/V (1.62 to 1.71 V) | -105.4 MHz/V (1.89 to 1.98 V) |
 
-The curves are not straight, so the slope is only a summary. At tt and ff the frequency peaks near
-1.71 V and falls at the top of the range, where the local slope reaches about -90 MHz/V. At
-ss_1v62_m20c the slope is +201 MHz/V between 1.62 and 1.71 V and flattens to +13 MHz/V at the top.
-For example, 10 mV of supply ripple at 1.62 V and ss moves the clock by about 2 MHz, as much as
-6 mV on vctrl at that corner's gain of 313 MHz/V.
+The curves are not straight, so the slope is only a summary. At tt and ff the frequency falls
+with the supply, faster towards the top of the range, where the local slope reaches -105 to
+-111 MHz/V. At ss_1v62_m20c the slope is +129 MHz/V between 1.62 and 1.71 V and turns to
+-20 MHz/V at the top. For example, 10 mV of supply ripple at 1.62 V and ss moves the clock by
+about 1.3 MHz, as much as 3 mV on vctrl at that corner's K of 419.5 MHz/V.
 
-Each level was settled when measured. The two halves of every 40 ns window agree within 0.03%.
+Each level was settled when measured: the two halves of every 40 ns window agree within 0.032%.
 At tt and ff the level at the corner's own supply comes after the larger steps, and it still
-matches the frequency of the search bench within 0.02 MHz.
+matches the frequency of the search bench within 0.04 MHz.
 
 ## Figures
 
@@ -178,38 +189,40 @@ names its run and netlist in its footer. `make datasheet` writes them again from
 
 The tuning curves show the fitted model of each corner for all eight codes from 0 V to vdd, with
 the transistor points of the model bench as markers. Below about 0.4 V the V-to-I converter
-carries almost no current and the DAC units alone drive the ring, so the curves are flat there.
-Outside 0.8 to 1.2 V the model is made of straight pieces through transistor runs at 0, 0.4, 0.6,
-1.4 and 1.6 V and vdd, which have no markers. The grey band is the control range in use and the
-orange band the 360 to 440 MHz that some code must cover.
+carries almost no current and the DAC units alone drive the ring, so the curves are flat there;
+code 0 has no unit, so the ring nearly stops. Outside 0.8 to 1.2 V the model is made of straight
+pieces through transistor runs at 0, 0.4, 0.6, 1.4 and 1.6 V and vdd, which have no markers. The
+grey band is the control range in use and the orange band the 360 to 440 MHz that some code must
+cover.
 
 ![Local gain](figures/datasheet_gain.png)
 
 The local gain is the frequency step of each 50 mV step of the sweep bench, in the band that the
-search found. It falls gently as the control rises, and the largest over the smallest is 1.26,
-1.31 and 1.10 at tt, ss and ff. It is flattest at ff_1v98_85c, where the ring's frequency is close
-to linear in its current.
+search found. The largest over the smallest is 1.05, 1.13 and 1.06 at tt, ss and ff. At
+ss_1v62_m20c it falls from 441 to 392 MHz/V as the control rises; at tt and ff it stays within
+5% of its mean.
 
 ![Wake](figures/datasheet_wake.png)
 
-The first full period starts 16 to 29 ns after enable, and the ring runs fast for a few periods
-while the bias nodes settle. Every corner is within 1% of its settled frequency before 50 ns. At
-150 ns the remaining error (right) is at the level of the period-to-period scatter of the
-simulation.
+The first full period starts 12 to 23 ns after enable, and the ring runs up to 2.2 times as fast for
+a few periods while the bias nodes settle. Every corner is within 1% of its settled frequency
+before 30 ns. At 150 ns the remaining error (right) is at the level of the period-to-period
+scatter of the simulation.
 
 ![Band search](figures/datasheet_search.png)
 
-The band search tries code 4, then 2 or 6, then one more code, and done rises at 1.2 us. The
-spikes to code 6 or 7 at a step last 16 to 73 ps, while the band bits change one after the other.
-At ff_1v98_85c the third trial, code 3, is too fast and the search goes back to code 2.
+The band search tries code 4, then 2 or 6, then one more code, and done rises at 1.2 us. At tt
+and ff the third trial, code 5, is too fast and the search goes back to code 4; at ss_1v62_m20c
+code 7 is too fast and it goes back to code 6. The spikes to code 7 at the step from 6 to 5 last
+29 to 39 ps, while the band bits change one after the other.
 
 ![Phase noise](figures/datasheet_noise.png)
 
 The left panel is the estimate from .noise at each corner. The split on the right is a separate
 run of `doc/noise_split.py`, which takes the noise bench's deck from the run folder at
 tt_1v80_27c and runs plain ngspice on it with ngspice's per-device noise summary. The vbn diode of
-the mirror gives 46% of the noise power at vctrl and the vbref diode 37%, mostly flicker noise
-(93% and 72% of their own power), and the three DAC units of code 3 another 7%.
+the mirror gives 49.0% of the noise power at vctrl, the vbref diode 30.6% and the four DAC units of
+code 4 another 10.4%. R_s and the V-to-I's input fingers give 0.45% and 0.10%.
 
 ![Supply pushing](figures/datasheet_pushing.png)
 
@@ -226,13 +239,13 @@ ff_1v98_85c, where the stopped ring stages leak through their off lvt devices.
 
 Each drawn block has a configuration of its own. Its `signoff run` requires zero DRC errors and an
 LVS match, and reports the area of the layout. The areas below are from those runs in the
-same `.ci/run` of commit 554e084.
+same `.ci/run` of commit dca0b2d.
 
-| block | area, um^2 |
-|---|---|
-| vco_vi | 712.3 |
-| vco_dac | 311.0 |
-| vco_ring | 1172.8 |
+| block | area, um^2 | size |
+|---|---|---|
+| vco_vi | 712.3 | 26.5 x 26.9 um |
+| vco_dac | 311.0 | 16.3 x 19.1 um |
+| vco_ring | 1172.8 | 43.1 x 27.2 um |
 
 vco_mirror and vco_buf are not drawn yet, so the macro has no total area.
 
