@@ -522,6 +522,22 @@ cells with no layout, and signoff then held every row of the bench on the schema
 testbenches now include the neighbours' schematics themselves, and signoff notes them as devices
 in no layout while it judges the drawn block.
 
+Block bench figures
+-------------------
+
+The tests of the block benches run each deck on stand-ins with known answers
+(``tests/test_block_benches.py``). Three faults came out of them. A V-to-I block that ignores en
+made ``vi_gain.sp`` print wake_ns = -10 and ``vi_dac.sp`` print both wake figures as -200 ns: no
+sample was late, and the time of the last late sample defaulted to zero. A wake figure is now
+printed only when the node was more than 1% off its final value before the enable edge. A V-to-I
+stand-in that has no solution at 1.0 V control stopped the DC sweep of ``vi_dac.sp`` after its
+0.995 V point, and the deck printed that point's current as i_1v0_ua and i_1v2_ua, because
+ngspice reads an index past the end of a vector as its last point; ``vi_gain.sp`` printed a G of
+half the stand-in's for a sweep that stopped after three points. Both decks now print the sweep's
+figures only when every point is there. Each op of ``vi_dac.sp`` now runs after ``destroy all``
+and prints only from its own plot, as the headroom op already did, with a test that fails the
+bias op, one DAC code, and the power-down op in turn.
+
 Aims after extraction
 ---------------------
 

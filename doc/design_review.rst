@@ -368,8 +368,8 @@ CI run named in the README, on the extracted core.
    * - R32
      - Block-bench tests that expect no figure passed when ngspice stopped, and vi_dac.sp had no known-answer tests.
      - medium
-     - Every block bench prints an end line that its tests require; vi_dac.sp and the new ring headroom figures have known-answer tests.
-     - tests/test_block_benches.py, with decks cut halfway and aborted, which are reported as stopped.
+     - Every block bench prints an end line that its tests require; every figure of vi_dac.sp and the new ring headroom figures have known-answer tests; a wake figure of a block that ignores en, a sweep that stopped early and a failed op print nothing (doc/design_notes.rst, Block bench figures).
+     - tests/test_block_benches.py, with decks cut halfway and aborted, which are reported as stopped, and stand-ins that fail one op at a time.
    * - R33
      - A faster ring raises the search's fastest clock, and a self-biased reference can sit at zero.
      - medium

@@ -129,8 +129,6 @@ def test_vi_gain_wake(tmp_path, tau):
     assert number(printed, "wake_ns") == pytest.approx(expected * 1e9, abs=0.1)
 
 
-@pytest.mark.xfail(strict=True, reason="vi_gain.sp prints wake_ns = -10 for a block that ignores en, "
-                   "because no sample is late and the time of the last late one defaults to zero")
 def test_vi_gain_wake_without_enable_prints_nothing(tmp_path):
     printed = run_deck(tmp_path, "vi_gain.sp", VI_GAIN, vi_enable_wired=0)
     ran_to_end(printed)
@@ -507,6 +505,187 @@ def test_vi_dac_band_dac(tmp_path, ratios, leak, worst):
     assert number(printed, "headroom_dac_mv") == pytest.approx(min(margins) * 1e3, abs=0.5)
 
 
+# The bias op reads the reference diode and the standing sink by their device names. The stand-in's
+# diode is twice the sink's width, so the two currents differ by 2 and a swapped probe shows, and
+# vbref and src sit apart in both cases.
+@pytest.mark.parametrize("vbref, src", [(0.55, 0.5), (0.60, 0.35)])
+def test_vi_dac_bias(tmp_path, vbref, src):
+    standin = standin_with_diode(tmp_path)
+    printed = run_deck(tmp_path, "vi_dac.sp", [standin, "vco_dac.spice"], vi_vbref=vbref, vi_src=src,
+                       vi_vbref_slope=0.0)
+    overdrive = vbref - BASE["nfet_vt"]
+    assert number(printed, "i_ref_ua") == pytest.approx(0.5 * BASE["nfet_kp"] * 8 * overdrive ** 2 * 1e6, rel=1e-4)
+    assert number(printed, "i_sink_ua") == pytest.approx(0.5 * BASE["nfet_kp"] * 4 * overdrive ** 2 * 1e6, rel=1e-4)
+    assert number(printed, "vbref_mv") == pytest.approx(vbref * 1e3, abs=1e-3)
+    assert number(printed, "vsrc_mv") == pytest.approx(src * 1e3, abs=1e-3)
+
+
+def standin_with_diode(folder):
+    """The V-to-I stand-in with a reference diode xdiode, W=8 L=1, on vbref."""
+    with open(os.path.join(STANDINS, "vco_vi.spice")) as handle:
+        text = handle.read()
+    assert "xdiode" not in text
+    path = folder / "vco_vi_with_diode.spice"
+    path.write_text(text.replace(".ends vco_vi",
+                                 "xdiode vbref vbref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1\n.ends vco_vi"))
+    return str(path)
+
+
+# At 1.2 V control and the mirror input at 0.75 V, finger k's margin is
+# 0.75 - drop - step x m - src - (1.2 - src - vt), least on the finger with m = 7, and the sink's
+# src - (vbref - vt). With the least finger first or last, a deck that read one finger only would be
+# off by a step or more.
+@pytest.mark.parametrize("worst, drop, src", [(3, 0.02, 0.5), (8, -0.15, 0.3), (1, 0.0, 0.45)])
+def test_vi_dac_input_and_sink_headroom(tmp_path, worst, drop, src):
+    printed = run_deck(tmp_path, "vi_dac.sp", VI_DAC, vi_worst_finger=worst, vi_finger_drop=drop, vi_src=src,
+                       vi_vbref_slope=0.0)
+    vt = BASE["nfet_vt"]
+    fingers = []
+    for k in range(1, 9):
+        m = (k + 7 - worst) % 8
+        fingers.append(0.75 - drop - BASE["vi_finger_step"] * m - src - (1.2 - src - vt))
+    assert fingers.index(min(fingers)) == worst - 1
+    assert number(printed, "headroom_input_mv") == pytest.approx(min(fingers) * 1e3, abs=0.01)
+    assert number(printed, "headroom_sink_mv") == pytest.approx((src - (BASE["vi_vbref"] - vt)) * 1e3, abs=0.01)
+
+
+def standin_with_switched_reference(folder):
+    """The V-to-I stand-in with a reference that follows en: vbref rises from vi_vbref_off to vi_vbref
+    through an RC of vi_ref_tau after en, the reference current flows only while en is high, and
+    vi_pd_leak flows from vdd to vss at all times."""
+    with open(os.path.join(STANDINS, "vco_vi.spice")) as handle:
+        text = handle.read()
+    fixed = ("vref vbref vss pwl(0 {vi_vbref} 1 {vi_vbref + vi_vbref_slope})\n"
+             "iref vdd vbref {vi_iref}\n")
+    assert fixed in text
+    switched = (
+        "eref_drive ref_drive vss en vss 1\n"
+        "rref_rc ref_drive ref_rc 1k\n"
+        "cref_rc ref_rc vss {vi_ref_tau / 1k}\n"
+        "bref vbref vss v = {vi_vbref_off} + ({vi_vbref} - {vi_vbref_off}) * v(ref_rc, vss) / v(vdd, vss)\n"
+        "bref_i vdd vbref i = {vi_iref} * v(en, vss) / v(vdd, vss)\n"
+        "ileak vdd vss {vi_pd_leak}\n")
+    path = folder / "vco_vi_switched.spice"
+    path.write_text(text.replace(fixed, switched))
+    return str(path)
+
+
+SWITCHED = dict(vi_vbref_off=3e-3, vi_pd_leak=0.3e-6, vi_ref_tau=8e-9)
+
+
+# In power-down the reference is off, so the DAC units carry only their leak; the deck adds the
+# supply's current and the mirror input's. Both sources are unequal, so one left out shows.
+@pytest.mark.parametrize("leak, dac_leak", [(0.3e-6, 50e-9), (20e-9, 0.4e-6)])
+def test_vi_dac_power_down(tmp_path, leak, dac_leak):
+    standin = standin_with_switched_reference(tmp_path)
+    params = dict(SWITCHED, vi_pd_leak=leak, dac_leak=dac_leak)
+    printed = run_deck(tmp_path, "vi_dac.sp", [standin, "vco_dac.spice"], **params)
+    assert number(printed, "pd_current_ua") == pytest.approx((leak + dac_leak) * 1e6, abs=1e-4)
+    assert number(printed, "pd_vbref_mv") == pytest.approx(3.0, abs=1e-3)
+
+
+def rc_after_ramp(t, tau, ramp=200e-12):
+    """Share of its final value that an RC driven by a linear ramp from t = 0 has reached."""
+    if t <= 0:
+        return 0.0
+    if t < ramp:
+        return (t - tau * (1 - math.exp(-t / tau))) / ramp
+    return 1 - tau / ramp * (math.exp(ramp / tau) - 1) * math.exp(-t / tau)
+
+
+def last_late_ns(wave, final, stop):
+    """Time in ns from the edge to the last instant more than 1% from the final value, on a 10 ps grid."""
+    late = [k * 10e-12 for k in range(int(stop / 10e-12) + 1) if abs(wave(k * 10e-12) / final - 1) > 0.01]
+    return late[-1] * 1e9
+
+
+# en rises at 200 ns. vbref follows the reference's RC and the mirror input carries the V-to-I
+# output, with its own RC, and the seven DAC units on vbref's square law. The two time constants
+# swap between the cases, so a swapped figure shows.
+@pytest.mark.parametrize("ref_tau, vi_tau", [(8e-9, 20e-9), (20e-9, 5e-9)])
+def test_vi_dac_wake(tmp_path, ref_tau, vi_tau):
+    standin = standin_with_switched_reference(tmp_path)
+    params = dict(SWITCHED, vi_ref_tau=ref_tau, vi_tau=vi_tau, dac_leak=0.0)
+    printed = run_deck(tmp_path, "vi_dac.sp", [standin, "vco_dac.spice"], **params)
+
+    off, on, vt = SWITCHED["vi_vbref_off"], BASE["vi_vbref"], BASE["nfet_vt"]
+
+    def vbref(t):
+        return off + (on - off) * rc_after_ramp(t, ref_tau)
+
+    def iout(t):
+        dac = 0.5 * BASE["nfet_kp"] * 4 * max(vbref(t) - vt, 0) ** 2 * 7
+        return BASE["vi_i0"] * rc_after_ramp(t, vi_tau) + dac
+
+    expected_v = last_late_ns(vbref, on, 400e-9)
+    expected_i = last_late_ns(iout, iout(400e-9), 400e-9)
+    assert abs(expected_v - expected_i) > 10
+    assert number(printed, "wake_vbref_ns") == pytest.approx(expected_v, abs=0.1)
+    assert number(printed, "wake_iout_ns") == pytest.approx(expected_i, abs=0.1)
+
+
+def standin_failing(folder, standin, cell, condition):
+    """A copy of a stand-in whose op has no solution while condition holds: a source that is then
+    1/0. (The square root of -1 is no use here: it stops every op, whichever branch is taken.)"""
+    with open(os.path.join(STANDINS, standin)) as handle:
+        text = handle.read()
+    end = f".ends {cell}"
+    assert text.count(end) == 1
+    path = folder / f"failing_{standin}"
+    path.write_text(text.replace(end, f"bfail fail vss v = ({condition}) ? 1/0 : 0\nrfail fail vss 1k\n{end}"))
+    return str(path)
+
+
+# An op that fails after an earlier one solved leaves the earlier state in every probe, so each
+# op's figures must stay unprinted while the figures of the ops around it still print.
+def test_vi_dac_failed_power_down_prints_nothing(tmp_path):
+    vi = standin_failing(tmp_path, "vco_vi.spice", "vco_vi", f"v(en, vss) < {VDD / 2}")
+    printed = run_deck(tmp_path, "vi_dac.sp", [vi, "vco_dac.spice"])
+    ran_to_end(printed)
+    number(printed, "headroom_sink_mv")
+    number(printed, "dac_ua_code7")
+    for name in ("pd_current_ua", "pd_vbref_mv", "wake_vbref_ns", "wake_iout_ns"):
+        assert unprinted(printed, name), f"{name} = {printed.get(name)}"
+
+
+@pytest.mark.parametrize("failing", [5, 7])
+def test_vi_dac_failed_code_prints_nothing(tmp_path, failing):
+    code = (f"(v(b0, vss) > {VDD / 2} ? 1 : 0) + (v(b1, vss) > {VDD / 2} ? 2 : 0) + "
+            f"(v(b2, vss) > {VDD / 2} ? 4 : 0)")
+    dac = standin_failing(tmp_path, "vco_dac.spice", "vco_dac", f"abs({code} - {failing}) < 0.5")
+    printed = run_deck(tmp_path, "vi_dac.sp", ["vco_vi.spice", dac])
+    ran_to_end(printed)
+    for code_number in range(7):
+        if code_number != failing:
+            number(printed, f"dac_ua_code{code_number}")
+    assert unprinted(printed, f"dac_ua_code{failing}")
+    if failing == 7:
+        assert unprinted(printed, "dac_unit_ua"), f"dac_unit_ua = {printed.get('dac_unit_ua')}"
+    else:
+        number(printed, "dac_ua_code7")
+        number(printed, "dac_unit_ua")
+
+
+def test_vi_dac_failed_bias_prints_nothing(tmp_path):
+    # No solution at 1.0 V control: the sweep stops there and the bias op fails after the sweep's
+    # earlier points solved; the headroom op at 1.2 V still solves.
+    vi = standin_failing(tmp_path, "vco_vi.spice", "vco_vi", "abs(v(vctrl, vss) - 1.0) < 1e-3")
+    printed = run_deck(tmp_path, "vi_dac.sp", [vi, "vco_dac.spice"])
+    ran_to_end(printed)
+    number(printed, "headroom_sink_mv")
+    for name in ("i_ref_ua", "i_sink_ua", "vbref_mv", "vsrc_mv", "i_1v0_ua", "i_1v2_ua", "g_1v2_uav", "g_ratio"):
+        assert unprinted(printed, name), f"{name} = {printed.get(name)}"
+
+
+def test_vi_gain_stopped_sweep_prints_nothing(tmp_path):
+    # The sweep stops after its third point, and the fourth would otherwise read the third.
+    vi = standin_failing(tmp_path, "vco_vi.spice", "vco_vi", "v(vctrl, vss) > 1.005")
+    printed = run_deck(tmp_path, "vi_gain.sp", [vi, "vco_mirror.spice", "vco_dac.spice"])
+    ran_to_end(printed)
+    for name in ("g_uav", "vbref_mv", "vbp_mv"):
+        assert unprinted(printed, name), f"{name} = {printed.get(name)}"
+
+
 def test_vi_dac_unsolved_circuit_prints_nothing(tmp_path):
     printed = run_deck(tmp_path, "vi_dac.sp", ["vco_vi_shorted.spice", "vco_dac.spice"])
     ran_to_end(printed)
@@ -527,8 +706,6 @@ def test_vi_dac_unread_probes_print_nothing(tmp_path):
         assert unprinted(printed, name), f"{name} = {printed.get(name)}"
 
 
-@pytest.mark.xfail(strict=True, reason="vi_dac.sp prints wake_vbref_ns = -200 and wake_iout_ns = -200 for a "
-                   "block that ignores en, for the same reason as wake_ns of vi_gain.sp")
 def test_vi_dac_wake_without_enable_prints_nothing(tmp_path):
     printed = run_deck(tmp_path, "vi_dac.sp", VI_DAC, vi_enable_wired=0, vi_vbref_slope=0.0)
     ran_to_end(printed)

@@ -34,38 +34,53 @@ set num_threads=1
 let vsup = vddval
 
 * transfer and gain, 5 mV steps from 0.7 V so index 20 is 0.8 V
+* An index past the end of a vector reads its last point, so a sweep that stopped early prints
+* nothing: all 121 points must be there.
+let points = 0
 dc vctrlsrc 0.7 1.3 5m
-let ivi = i(vvimeter)
-let gain = deriv(ivi)
-let i08 = ivi[20]*1e6
-let i10 = ivi[60]*1e6
-let i12 = ivi[100]*1e6
-let g08 = gain[20]*1e6
-let g10 = gain[60]*1e6
-let g12 = gain[100]*1e6
-let gratio = vecmax(gain[20,100])/vecmin(gain[20,100])
-echo "i_0v8_ua = $&i08"
-echo "i_1v0_ua = $&i10"
-echo "i_1v2_ua = $&i12"
-echo "g_0v8_uav = $&g08"
-echo "g_1v0_uav = $&g10"
-echo "g_1v2_uav = $&g12"
-echo "g_ratio = $&gratio"
+let points = length(i(vvimeter))
+if points = 121
+  let ivi = i(vvimeter)
+  let gain = deriv(ivi)
+  let i08 = ivi[20]*1e6
+  let i10 = ivi[60]*1e6
+  let i12 = ivi[100]*1e6
+  let g08 = gain[20]*1e6
+  let g10 = gain[60]*1e6
+  let g12 = gain[100]*1e6
+  let gratio = vecmax(gain[20,100])/vecmin(gain[20,100])
+  echo "i_0v8_ua = $&i08"
+  echo "i_1v0_ua = $&i10"
+  echo "i_1v2_ua = $&i12"
+  echo "g_0v8_uav = $&g08"
+  echo "g_1v0_uav = $&g10"
+  echo "g_1v2_uav = $&g12"
+  echo "g_ratio = $&gratio"
+end
+
+* Every op below runs after destroy all, and its figures are printed only when its own plot holds
+* v(iout): a device probe or a vector of an earlier plot still reads after a failed op.
 
 * bias at 1.0 V control
 alter vctrlsrc dc = 1.0
+destroy all
+let solved = 0
 op
-let iref = @m.xvi.xdiode.msky130_fd_pr__nfet_01v8[id]*1e6
-let isink = @m.xvi.xsink.msky130_fd_pr__nfet_01v8[id]*1e6
-let vbias = v(vbref)*1e3
-let vsrc = v(xvi.src)*1e3
-echo "i_ref_ua = $&iref"
-echo "i_sink_ua = $&isink"
-echo "vbref_mv = $&vbias"
-echo "vsrc_mv = $&vsrc"
+let solved = length(v(iout))
+if solved > 0
+  let iref = @m.xvi.xdiode.msky130_fd_pr__nfet_01v8[id]*1e6
+  let isink = @m.xvi.xsink.msky130_fd_pr__nfet_01v8[id]*1e6
+  let vbias = v(vbref)*1e3
+  let vsrc = v(xvi.src)*1e3
+  echo "i_ref_ua = $&iref"
+  echo "i_sink_ua = $&isink"
+  echo "vbref_mv = $&vbias"
+  echo "vsrc_mv = $&vsrc"
+end
 
 * band DAC codes at 1.0 V control
 foreach code 0 1 2 3 4 5 6 7
+  destroy all
   let c = $code
   let v0 = (c - 2*floor(c/2))*vsup
   let v1 = (floor(c/2) - 2*floor(c/4))*vsup
@@ -73,12 +88,19 @@ foreach code 0 1 2 3 4 5 6 7
   alter vb0 dc = $&v0
   alter vb1 dc = $&v1
   alter vb2 dc = $&v2
+  let solved = 0
   op
-  let idac = i(vdacmeter)*1e6
-  echo "dac_ua_code$code = $&idac"
+  let solved = length(v(iout))
+  if solved > 0
+    let idac = i(vdacmeter)*1e6
+    echo "dac_ua_code$code = $&idac"
+  end
 end
-let unit = idac/7
-echo "dac_unit_ua = $&unit"
+* the unit from code 7, the last op of the loop
+if solved > 0
+  let unit = idac/7
+  echo "dac_unit_ua = $&unit"
+end
 
 * headroom at 1.2 V control, code 7, mirror input at 0.75 V
 * A device probe still reads after a failed op, so the margins are printed only when this op's own
@@ -125,11 +147,16 @@ end
 alter ven dc = 0
 alter venb dc = $&vsup
 alter vmirror dc = $&vsup
+destroy all
+let solved = 0
 op
-let ipd = -(i(vsupply) + i(vmirror))*1e6
-let vclamp = v(vbref)*1e3
-echo "pd_current_ua = $&ipd"
-echo "pd_vbref_mv = $&vclamp"
+let solved = length(v(iout))
+if solved > 0
+  let ipd = -(i(vsupply) + i(vmirror))*1e6
+  let vclamp = v(vbref)*1e3
+  echo "pd_current_ua = $&ipd"
+  echo "pd_vbref_mv = $&vclamp"
+end
 
 * wake from full power-down, en rises at 200 ns
 alter vctrlsrc dc = 1.0
@@ -142,10 +169,17 @@ let vfinal = v(vbref)[last]
 let ifinal = i(vmirror)[last]
 let vlate = abs(v(vbref)/vfinal - 1) gt 0.01
 let ilate = abs(i(vmirror)/ifinal - 1) gt 0.01
-let twv = (vecmax(time*vlate) - 200e-9)*1e9
-let twi = (vecmax(time*ilate) - 200e-9)*1e9
-echo "wake_vbref_ns = $&twv"
-echo "wake_iout_ns = $&twi"
+* A node already within 1% before en rises has no wake, as in a block that ignores en, and its
+* figure is left unprinted.
+let before = time lt 200e-9
+if vecmax(vlate*before) > 0
+  let twv = (vecmax(time*vlate) - 200e-9)*1e9
+  echo "wake_vbref_ns = $&twv"
+end
+if vecmax(ilate*before) > 0
+  let twi = (vecmax(time*ilate) - 200e-9)*1e9
+  echo "wake_iout_ns = $&twi"
+end
 echo "vi_dac deck end"
 .endc
 

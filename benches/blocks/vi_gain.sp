@@ -36,23 +36,34 @@ xdac 0 vbref b0 b1 b2 vbp vco_dac
 set num_threads=1
 
 * transconductance at 1.0 V, central difference over 10 mV each side
+* An index past the end of a vector reads its last point, so a sweep that stopped early prints
+* nothing: all five points must be there.
+let points = 0
 dc vctrlsrc 0.98 1.02 0.01
-let ivi = i(vreturn)
-let g = (ivi[3] - ivi[1]) / 0.02 * 1e6
-let vref = v(vbref)[2] * 1e3
-let vmirror = v(vbp)[2] * 1e3
-echo "g_uav = $&g"
-echo "vbref_mv = $&vref"
-echo "vbp_mv = $&vmirror"
+let points = length(i(vreturn))
+if points = 5
+  let ivi = i(vreturn)
+  let g = (ivi[3] - ivi[1]) / 0.02 * 1e6
+  let vref = v(vbref)[2] * 1e3
+  let vmirror = v(vbp)[2] * 1e3
+  echo "g_uav = $&g"
+  echo "vbref_mv = $&vref"
+  echo "vbp_mv = $&vmirror"
+end
 
 * wake after the enable edges, to 1% of the final return current
+* A block that ignores en is already within 1% before the edges and has no wake, so the figure is
+* printed only when the current before the edges was off its final value.
 save vreturn#branch
 tran 50p 200n 0 50p
 let last = length(time) - 1
 let ifinal = i(vreturn)[last]
 let late = abs(i(vreturn) / ifinal - 1) gt 0.01
-let wake = (vecmax(time * late) - 10e-9) * 1e9
-echo "wake_ns = $&wake"
+let before = time lt 10e-9
+if vecmax(late * before) > 0
+  let wake = (vecmax(time * late) - 10e-9) * 1e9
+  echo "wake_ns = $&wake"
+end
 echo "vi_gain deck end"
 .endc
 
