@@ -379,13 +379,15 @@ def area_at(time, value, area, at):
 
 
 def bias_figures(table, cycles, enable, settled, tolerance_pct):
-    """Each bias node averaged over every ring period after enable. NODE_settle_ns is the time from
-    enable to the end of the last period whose average is more than tolerance_pct from the node's
-    average over the settled window; vbp_undershoot_mv is how far vbp's lowest period average falls
-    below that settled value."""
+    """Each bias node from enable on: the node itself until the ring's first period begins, and its
+    average over every ring period after that, which the ring's own ripple does not move.
+    NODE_settle_ns is the time from enable to the last point, or the end of the last period, more
+    than tolerance_pct from the node's average over the settled window; vbp_undershoot_mv is how far
+    vbp's lowest point or period average falls below that settled value."""
     time = column(table, "time")
     start, stop = enable + settled[0], enable + settled[1]
     check_window(time, start, stop)
+    first = cycles[0][0]
     figures = {}
     for name, key in BIAS.items():
         value = column(table, key)
@@ -395,6 +397,11 @@ def bias_figures(table, cycles, enable, settled, tolerance_pct):
             raise MeasureError(f"{key} settles at {final:.4g} V")
         settle = 0.0
         lowest = final
+        for t, level in zip(time, value):
+            if enable <= t < first:
+                lowest = min(lowest, level)
+                if abs(level - final) / final * 100.0 > tolerance_pct:
+                    settle = t - enable
         for begin, length in cycles:
             level = (area_at(time, value, area, begin + length) - area_at(time, value, area, begin)) / length
             lowest = min(lowest, level)

@@ -259,15 +259,18 @@ WAKE_BIAS = {
 }
 
 
-def wake_table(tau, enable=2e-6, final=400e6, dt=20e-12, bias=None):
+def wake_table(tau, enable=2e-6, final=400e6, dt=20e-12, bias=None, ring_start=0.0):
+    """A wake from enable: the ring starts ring_start later and settles with tau, and the bias nodes
+    of WAKE_BIAS (or bias) settle from enable."""
     time = grid(enable + 700e-9, dt)
-    freq = [final * (1 - 0.1 * math.exp(-(t - enable) / tau)) if t >= enable else 0.0 for t in time]
+    start = enable + ring_start
+    freq = [final * (1 - 0.1 * math.exp(-(t - start) / tau)) if t >= start else 0.0 for t in time]
     phase = integrate(time, freq)
     columns = {
         "time": time,
         "v(vdd)": [VDD] * len(time),
         "v(pd)": [step(t, enable, VDD, 0.0) for t in time],
-        "v(clk_out)": [clock_level(p, 0.5) if t >= enable else 0.0 for t, p in zip(time, phase)],
+        "v(clk_out)": [clock_level(p, 0.5) if t >= start else 0.0 for t, p in zip(time, phase)],
         "v(band0)": [0.0] * len(time),
         "v(band1)": [VDD] * len(time),
         "v(band2)": [0.0] * len(time),
@@ -306,6 +309,18 @@ def test_wake_bias_above_its_level_has_no_undershoot(tmp_path):
     figures, _ = vcomeas.wake_figures(table)
     assert figures["vbp_undershoot_mv"] == pytest.approx(0.0, abs=1e-6)
     assert figures["vbp_settle_ns"] == pytest.approx(bias_settle_ns(0.2, 10e-9), abs=4.0)
+
+
+def test_wake_bias_before_the_ring_starts(tmp_path):
+    # The ring's first period begins 40 ns after enable. vbref settles at 19.6 ns, before it, and
+    # is read point by point there; vbp's lowest point, 240 mV below its level at enable, lies
+    # there too. vbpc settles at 68 ns, after the ring has started.
+    table = vcomeas.read_table(write_table(tmp_path / "wake.dat", wake_table(50e-9, ring_start=40e-9)))
+    figures, _ = vcomeas.wake_figures(table)
+    assert figures["vbref_settle_ns"] == pytest.approx(bias_settle_ns(-0.5, 5e-9), abs=0.1)
+    assert figures["vbp_settle_ns"] == pytest.approx(bias_settle_ns(-0.2, 10e-9), abs=0.1)
+    assert figures["vbpc_settle_ns"] == pytest.approx(bias_settle_ns(0.3, 20e-9), abs=4.0)
+    assert figures["vbp_undershoot_mv"] == pytest.approx(240.0, rel=1e-3)
 
 
 def test_wake_needs_every_bias_node(tmp_path):
