@@ -522,6 +522,24 @@ cells with no layout, and signoff then held every row of the bench on the schema
 testbenches now include the neighbours' schematics themselves, and signoff notes them as devices
 in no layout while it judges the drawn block.
 
+Bias nodes at wake
+------------------
+
+The wake bench now writes vbref, vbp, vbpc and vbn inside the core, and its measurement prints the
+time each comes within 1% of its settled level and how far vbp falls below its own. Its first cut
+averaged each node over the ring's periods only, and the ring does not run until 12 to 23 ns after
+enable, so it printed vbref_settle_ns = 0 at tt and ff, where vbref settles before the first
+period, and missed the bottom of vbp's fall. It now reads each node point by point until the
+first period begins. The waveform shows the fault the review expected (D6 in
+``doc/design_review.rst``): in power-down vbpc is held at vdd, and after enable it falls only once
+vbref has risen and turned its sink on, about 10 ns later at ss_1v62_m20c. Until then the mirror's cascodes are off,
+the V-to-I pulls vbp down to 0.06 V, 737 mV below its settled 0.80 V, and vbn,
+fed through the half copy's cascode, stays near 0 V, so the ring stays stopped. When vbpc comes
+down the ring starts with vbp still low and runs up to 2.2 times fast for a few periods. Every node
+is within 1% after 17.9 to 32.4 ns and the frequency after 20.3 to 29.9 ns (sign-off run, three
+corners), inside the 150 ns of the wake row, so the bias chain is not changed. A faster fall of
+vbpc (a stronger pull while vbref rises, or less gate load on it) would shorten the wake.
+
 Block bench figures
 -------------------
 

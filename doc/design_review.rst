@@ -394,7 +394,7 @@ CI run named in the README, on the extracted core.
      - A vbpc taken from the mirror's own output would be a self-biased loop.
      - medium
      - vbpc stays fed from vbref through its own sink and an lvt diode.
-     - wake (CI): within 1% after 24.4, 29.9 and 20.3 ns at tt, ss and ff. vbpc's fall was not read from the waveform.
+     - wake (CI), read from the bench's waveform of the bias nodes: vbpc within 1% after 20.0, 32.4 and 17.9 ns at tt, ss and ff, after vbref (14.5, 24.4 and 12.0 ns); the frequency within 1% after 24.4, 29.9 and 20.3 ns.
    * - R38
      - The headroom budget left out the V-to-I input, the sink and the DAC units.
      - medium
@@ -428,8 +428,8 @@ CI run named in the README, on the extracted core.
    * - D6
      - vbpc carries two wider cascodes and may eat into the wake chain; vbp may collapse while vbpc is still high.
      - low
-     - Not changed.
-     - wake (CI): within 1% after 20.3 to 29.9 ns; the bias nodes were not read one by one.
+     - Confirmed, not changed. vbpc starts at vdd and falls only once vbref has turned its sink on, and until then the cascodes are off and the V-to-I pulls vbp far below its level; vbn stays near 0 V, so the ring starts only 12 to 23 ns after enable and then runs up to 2.2 times fast for a few periods. The wake row holds, and the search's divider starts no earlier than the third reference edge after pd falls, 40 ns or more (rtl/vco_band_search.sv, read, not simulated against the overshoot). A faster fall of vbpc was not tried.
+     - wake (CI), bias nodes read one by one: vbp's lowest point 735.2, 736.9 and 570.8 mV below its settled level at tt, ss and ff; every node within 1% after 17.9 to 32.4 ns, the frequency after 20.3 to 29.9 ns.
    * - D7
      - The matrix prints the average pushing, not the largest local slope.
      - low
@@ -440,26 +440,26 @@ Run times
 ---------
 
 The times below are the wall time of each run in the ``signoff run signoff/vco.toml`` that
-``.ci/run`` made of commit dca0b2d in a clean clone on 8 cores, read from the file times of each
+``.ci/run`` made of commit 7cc2e5d in a clean clone on 8 cores, read from the file times of each
 run's folder in ``build/signoff/vco/spec`` (from its deck to its last output). The spec stage took
-831 s, the faults 273 s, and the whole of ``.ci/run`` 1380 s (23 min 0 s). The longest single run
-is research at tt_1v80_27c, 211 s, inside the 6-minute cap; the ten mismatch samples of the sweep at
-ss_1v62_m20c added with the rows cover_low_mismatch_ss and cover_high_mismatch_ss take 118 to 133 s
-each, and the pushing bench 113 to 129 s a corner.
+856 s, the faults 311 s, and the whole of ``.ci/run`` 1469 s (24 min 29 s). The longest single run
+is pdcurrent at ss_1v62_m20c, 236 s, inside the 6-minute cap; the ten mismatch samples of the sweep
+at ss_1v62_m20c added with the rows cover_low_mismatch_ss and cover_high_mismatch_ss take 117 to
+130 s each, and the pushing bench 107 to 120 s a corner.
 
 ========================  ============  ============  ============
 bench                     tt_1v80_27c   ss_1v62_m20c  ff_1v98_85c
 ========================  ============  ============  ============
-search                    120 s         107 s         124 s
-sweep                     123 s         113 s         124 s
-sweep, 10 samples         123 to 130 s  118 to 133 s
-wake                      184 s         170 s         184 s
-pushing                   129 s         113 s         120 s
-power                     173 s
-pdcurrent                 185 s         188 s         200 s
-noise                     137 s         120 s         136 s
-research                  211 s
-model                     183 s         162 s         173 s
-logic (no corners)        87 s
-flow (no corners)         104 s
+search                    119 s         119 s         132 s
+sweep                     130 s         118 s         130 s
+sweep, 10 samples         127 to 135 s  117 to 130 s
+wake                      180 s         169 s         185 s
+pushing                   117 s         107 s         120 s
+power                     188 s
+pdcurrent                 218 s         236 s         233 s
+noise                     133 s         124 s         133 s
+research                  204 s
+model                     195 s         171 s         187 s
+logic (no corners)        88 s
+flow (no corners)         101 s
 ========================  ============  ============  ============

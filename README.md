@@ -21,7 +21,7 @@ once after enable with the control held at 1.0 V. The macro wakes from power-dow
 ## Results
 
 Every figure below comes from the `signoff run` of each configuration that `.ci/run` made of
-commit dca0b2d in a clean clone (23 min 0 s on 8 cores; the later commits change only documents
+commit 7cc2e5d in a clean clone (24 min 29 s on 8 cores; the later commits change only documents
 and `signoff/pending`). The whole-circuit rows (`signoff/vco.toml`) run with vco_vi, vco_dac and
 vco_ring extracted from their layouts (capacitance only) and vco_mirror and vco_buf on the
 schematic with estimated wire loads, so every figure in the first table is *extracted core*.
@@ -48,6 +48,7 @@ benches) stay listed in `signoff/pending`.
 | tuning gain K at lock, 1.0 V, MHz/V (`noise.gain_mhz_per_v`) | | | 498.7 | 419.5 | 484.1 |
 | frequency error 150 ns after enable, % (`wake.error_pct`) | at most 1 | | 0.100 | 0.030 | 0.008 |
 | time to within 1% after enable, ns (`wake.settle_ns`) | | 50 | 24.4 | 29.9 | 20.3 |
+| slowest bias node to within 1% after enable, ns (`wake.*_settle_ns`) | | | 21.9 | 32.4 | 17.9 |
 | power at 400 MHz, mW (`power.total_mw`) | at most 1.2 at tt | 0.6 | 0.950 | not run | not run |
 | power-down current, uA (`pdcurrent.idd_ua`) | at most 2 | 0.5 | 0.024 | 0.017 | 0.687 |
 | phase noise at 1 MHz, estimate from `.noise`, dBc/Hz (`noise.pn_1mhz_dbc`, stretch) | at most -85 | -90 | -86.2 | -86.0 | -86.3 |
@@ -109,7 +110,12 @@ worst sample at each sampled crossing.
 No row of the sign-off covers loop stability or start-up, because the macro has neither a feedback
 amplifier nor a self-biased block. The V-to-I converter takes its current from the control voltage
 through R_s and its reference from a resistor, the mirror and the DAC copy those currents open-loop,
-and the ring starts from a defined stopped state set by en.
+and the ring starts from a defined stopped state set by en. The reference resistor keeps its own
+power-down switch, and the cascode bias vbpc is fed from vbref through its own sink and diode, not
+from the mirror's output. The wake bench reads vbref, vbp, vbpc and vbn inside the core: vbpc
+starts at vdd and falls only once vbref is up, and until then vbp falls up to 737 mV below its
+settled level and the ring stays stopped; every node is within 1% after 17.9 to 32.4 ns
+(`doc/design_notes.rst`, Bias nodes at wake).
 
 ## Ports
 

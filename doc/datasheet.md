@@ -78,8 +78,8 @@ is clamped to vss, and the reference is gated off inside the logic.
 
 ## Results
 
-The figures come from the `signoff run signoff/vco.toml` that `.ci/run` made of commit dca0b2d in
-a clean clone (spec stage 831 s, faults 273 s, verdict SIGNOFF PASS, with every locked row and the
+The figures come from the `signoff run signoff/vco.toml` that `.ci/run` made of commit 7cc2e5d in
+a clean clone (spec stage 856 s, faults 311 s, verdict SIGNOFF PASS, with every locked row and the
 project rows cover_low_mismatch_ss and cover_high_mismatch_ss met, and the stretch row
 pushing_local missed). The later commits change only documents and `signoff/pending`. In every
 whole-circuit bench vco_vi, vco_dac and vco_ring are extracted from their layouts (capacitance
@@ -101,6 +101,8 @@ layout. The supply pushing is a bench of the same run, described in its own sect
 | worst of 10 mismatch samples at 0.8 V / 1.2 V, MHz | at most 360 / at least 440; at ss 350 / 450 (project rows) | 318.3 / 488.0 | 339.2 / 480.9 | not run | extracted core | sweep |
 | frequency error 150 ns after enable, % | at most 1 | 0.100 | 0.030 | 0.008 | extracted core | wake |
 | time to within 1% after enable, ns | | 24.4 | 29.9 | 20.3 | extracted core | wake |
+| slowest of vbref, vbp, vbpc and vbn to within 1% after enable, ns | | 21.9 (vbp, vbn) | 32.4 (vbpc) | 17.9 (vbp, vbpc, vbn) | extracted core | wake |
+| vbp's lowest point after enable below its settled level, mV | | 735 | 737 | 571 | extracted core | wake |
 | power at 400 MHz, mW | at most 1.2 at tt | 0.950 | not run | not run | extracted core, logic as kit cells | power |
 | power-down current, uA | at most 2 | 0.024 | 0.017 | 0.687 | extracted core, logic as kit cells | pdcurrent |
 | phase noise at 1 MHz, estimate from .noise, dBc/Hz (stretch) | at most -85 | -86.2 | -86.0 | -86.3 | extracted core | noise |
@@ -155,7 +157,7 @@ edges, about 100 ns a level, while the divider keeps its own supply. The frequen
 taken over its last 40 ns, and the pushing figure is the least-squares slope of frequency against
 vdd; the largest local slope is the largest |df/dvdd| between neighbouring levels, 90 mV apart.
 It is a bench of the sign-off (`benches/pushing.sp`, measured by `benches/vcomeas.py pushing`) and
-took 113 to 129 s a corner in that run. No row of the specification judges it; the project's
+took 107 to 120 s a corner in that run. No row of the specification judges it; the project's
 stretch row pushing_local bounds the local slope at 100 MHz/V and prints its miss at all three
 corners.
 
@@ -206,8 +208,13 @@ ss_1v62_m20c it falls from 441 to 392 MHz/V as the control rises; at tt and ff i
 
 The first full period starts 12 to 23 ns after enable, and the ring runs up to 2.2 times as fast for
 a few periods while the bias nodes settle. Every corner is within 1% of its settled frequency
-before 30 ns. At 150 ns the remaining error (right) is at the level of the period-to-period
-scatter of the simulation.
+before 30 ns. At 150 ns the remaining error (middle) is at the level of the period-to-period
+scatter of the simulation. The right panel shows the bias nodes inside the core at ss_1v62_m20c,
+as the wake bench writes them. vbpc is held at vdd in power-down and falls only once vbref is up
+and its sink conducts; until then the mirror's cascodes are off, vbp falls to 0.06 V and vbn stays
+near 0 V, so the ring stays stopped. Each node is within 1% of its settled level after 17.9 to
+32.4 ns at the three corners (vbpc after 20.0, 32.4 and 17.9 ns at tt, ss and ff), and vbp's
+lowest point is 735, 737 and 571 mV below its settled level.
 
 ![Band search](figures/datasheet_search.png)
 
@@ -239,7 +246,7 @@ ff_1v98_85c, where the stopped ring stages leak through their off lvt devices.
 
 Each drawn block has a configuration of its own. Its `signoff run` requires zero DRC errors and an
 LVS match, and reports the area of the layout. The areas below are from those runs in the
-same `.ci/run` of commit dca0b2d.
+same `.ci/run` of commit 7cc2e5d.
 
 | block | area, um^2 | size |
 |---|---|---|
