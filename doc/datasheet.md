@@ -304,9 +304,12 @@ draw different noise. A longer STEP_NS runs faster, but it quantises the edges t
 
 - vco_mirror and vco_buf have no layout, so every whole-circuit figure uses their schematics with
   estimated wire loads.
-- The cascode headroom budget of the mirror and the ring is not met. `signoff/pending` has the
-  figures.
-- The power bench, the mismatch samples and the second search run at tt_1v80_27c only.
+- The cascode headroom budget of the mirror and the ring is not met at some points of 1.62 V, and
+  the span of the selected band at the crossing ss_1v98_85c is 1.2 MHz short of what landing
+  anywhere in the search's window needs. `signoff/pending` has the figures.
+- The power bench and the second search run at tt_1v80_27c only, and the mismatch samples at
+  tt_1v80_27c and ss_1v62_m20c; `make crossings` adds ten samples at three crossings, outside CI
+  (`doc/crossings.rst`).
 - The per-device noise split ran at tt_1v80_27c only.
-- Supply pushing is not part of the sign-off, and was run once at each corner with the code that
-  the search found. No mismatch samples were run for it.
+- Supply pushing is judged only by the project's stretch row pushing_local, and was run once at
+  each corner with the code that the search found. No mismatch samples were run for it.
