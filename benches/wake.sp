@@ -21,8 +21,9 @@ alatch_out [latch0 latch1 latch2] [in0_src in1_src in2_src] logic_out
 .model latch d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p ic=0)
 .model low d_pulldown(load=1f)
 
-* The bias nodes inside the core are written too: vbpc must follow vbref through its own sink and
-* diode, and vbp must not fall below its settled level while vbpc is still high.
+* The bias nodes inside the core are written too, so that the order in which vbref, vbpc, vbp and
+* vbn settle can be read (doc/design_notes.rst, Bias nodes at wake). No row bounds them: vbp does
+* fall far below its settled level while vbpc is still high.
 .control
 save v(vdd) v(clk_out) v(pd) v(band0) v(band1) v(band2) v(xcore.vbref) v(xcore.vbp) v(xcore.vbpc) v(xcore.vbn)
 tran 20p 4.15u 0 50p

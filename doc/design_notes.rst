@@ -554,7 +554,9 @@ ngspice reads an index past the end of a vector as its last point; ``vi_gain.sp`
 half the stand-in's for a sweep that stopped after three points. Both decks now print the sweep's
 figures only when every point is there. Each op of ``vi_dac.sp`` now runs after ``destroy all``
 and prints only from its own plot, as the headroom op already did, with a test that fails the
-bias op, one DAC code, and the power-down op in turn.
+bias op, one DAC code, and the power-down op in turn. Run on the earlier deck, those failed ops
+printed empty figures, and i_sink_ua = -NAN for the failed bias op, not an earlier op's state as
+the pending list had said; the guard keeps such a garbled figure out of the output.
 
 Aims after extraction
 ---------------------

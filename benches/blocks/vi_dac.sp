@@ -59,7 +59,7 @@ if points = 121
 end
 
 * Every op below runs after destroy all, and its figures are printed only when its own plot holds
-* v(iout): a device probe or a vector of an earlier plot still reads after a failed op.
+* v(iout), so a failed op prints no figure at all, where it printed empty or NaN ones before.
 
 * bias at 1.0 V control
 alter vctrlsrc dc = 1.0

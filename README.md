@@ -33,9 +33,9 @@ the stock ORFS flow, timed at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Li
 a 5% derate. `signoff/vco.toml` ends SIGNOFF PASS: every locked row is met at the three corners,
 and so are the project rows cover_low_mismatch_ss and cover_high_mismatch_ss. The stretch row
 pushing_local is missed at all three corners and is printed as missed. The project's own open
-items (the headroom budget of the ring and mirror at code 7 and 1.2 V, the band's span at the hot
-crossings of 1.62 V, the margins after mismatch there, and the untested figures of the block
-benches) stay listed in `signoff/pending`.
+items (the headroom budget of the ring starvers and the mirror at code 7 and 1.2 V at some points
+of 1.62 V, and the band's span at the crossing ss_1v98_85c, 1.2 MHz short) stay listed in
+`signoff/pending`.
 
 | figure | limit | aim | tt_1v80_27c | ss_1v62_m20c | ff_1v98_85c |
 |---|---|---|---|---|---|
@@ -77,8 +77,9 @@ between 1.89 and 1.98 V at tt and ff. The power of 0.950 mW holds 0.873 mW of th
 485.3 uA and 0.077 mW of the logic as kit cells after done (42.8 uA); it is within its limit of
 1.2 mW and misses the 0.6 mW aim, mostly because the drawn ring needs more current for 400 MHz. The
 aim for the power-down current is missed at ff_1v98_85c (0.687 uA), and the phase-noise estimate
-misses its aim of -90 dBc/Hz by 3.7 to 4.0 dB; `doc/design_notes.rst` says why. The cascode
-headroom budget of the mirror and the ring is not met; `signoff/pending` has the figures.
+misses its aim of -90 dBc/Hz by 3.7 to 4.0 dB; `doc/design_notes.rst` says why. The headroom
+budget of the ring starvers and the mirror is not met at some points of 1.62 V; `signoff/pending`
+has the figures.
 
 Each drawn block has its own configuration of kind analog, which requires zero DRC errors (the
 kit's KLayout deck and Magic's full rules), an LVS match and its row, on the block extracted with

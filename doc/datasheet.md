@@ -304,7 +304,7 @@ draw different noise. A longer STEP_NS runs faster, but it quantises the edges t
 
 - vco_mirror and vco_buf have no layout, so every whole-circuit figure uses their schematics with
   estimated wire loads.
-- The cascode headroom budget of the mirror and the ring is not met at some points of 1.62 V, and
+- The headroom budget of the ring starvers and the mirror is not met at some points of 1.62 V, and
   the span of the selected band at the crossing ss_1v98_85c is 1.2 MHz short of what landing
   anywhere in the search's window needs. `signoff/pending` has the figures.
 - The power bench and the second search run at tt_1v80_27c only, and the mismatch samples at
