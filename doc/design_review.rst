@@ -435,6 +435,11 @@ CI run named in the README, on the extracted core.
      - low
      - The pushing bench in the sign-off prints the local slope.
      - pushing (CI): 105.4 to 129.4 MHz/V, over the 100 MHz/V stretch row at every corner.
+   * - U1
+     - A code kept across supply or temperature, or searched with the control off 1.0 V, can miss 360 or 440 MHz.
+     - medium
+     - Not changed; the datasheet states both conditions.
+     - None; no bench measures coverage in either case.
 
 Run times
 ---------

@@ -128,7 +128,7 @@ settled level and the ring stays stopped; every node is within 1% after 17.9 to 
 | pd | in | 1 powers the macro down, asynchronous |
 | rst_n | in | logic reset, active low, asynchronous assert |
 | ref_clk | in | 50 MHz reference for the band search, gated off inside while pd = 1 or band_ovr = 1 |
-| band_ovr, band_in[2:0] | in | band_ovr = 1 applies band_in and skips the search; its fall starts a search, as the fall of pd does |
+| band_ovr, band_in[2:0] | in | band_ovr = 1 applies band_in and skips the search; its fall starts a search, as the fall of pd does; band_in must be a code found by a search at the present supply and temperature |
 | band[2:0], done | out | band code in use, and done = 1 once the search has ended or the override is applied |
 | band_err | out | the search ended at code 7 still slow (count below 30) or at code 0 still fast (count of code 1 above 38) |
 

@@ -29,7 +29,7 @@ between frames.
 | pd | in | 1 powers the macro down, asynchronous |
 | rst_n | in | logic reset, active low, asserted asynchronously |
 | ref_clk | in | 50 MHz reference for the band search, gated off inside while pd = 1 or band_ovr = 1 |
-| band_ovr | in | 1 applies band_in[2:0] and skips the search; its fall starts a search, as the fall of pd does |
+| band_ovr | in | 1 applies band_in[2:0] and skips the search; its fall starts a search, as the fall of pd does; band_in must be a code found by a search at the present supply and temperature |
 | band_in[2:0] | in | band code applied while band_ovr = 1 |
 | band[2:0] | out | band code in use |
 | done | out | 1 once the search has ended or the override is applied |
@@ -41,7 +41,7 @@ between frames.
 |---|---|
 | supply | 1.62 to 1.98 V |
 | temperature | -20 to 85 C |
-| control in use | 0.8 to 1.2 V, held at 1.0 V during the band search |
+| control in use | 0.8 to 1.2 V, held at 1.0 V during the band search. The band plan leaves no allowance for an error in this voltage: held at 0.95 V, the search was seen to select a band at tt, 1.98 V, 85 C that misses 360 MHz at 0.8 V. |
 | reference | 50 MHz |
 | output load | divider input, two sky130_fd_sc_hd__dfxtp_1 clock pins and 20 fF of wire, on a supply of its own |
 
@@ -67,11 +67,14 @@ For example, at tt_1v80_27c the search tries codes 4, 6 and 5, keeps code 4 and 
 at 1.0 V control.
 
 With band_ovr = 1 the logic skips the search, applies band_in and raises done. A chip that has
-stored a code from an earlier search can use this to wake without the 1.2 us search. band_ovr holds
-the search in reset as pd does, so when it falls, done drops and a whole new search runs; done
-never reports a code that no whole search selected. band_err
-flags a search that ran out of codes at either end, where the ring is too slow at code 7 or too
-fast at code 0 for the search to reach its target.
+stored a code from an earlier search can use this to wake without the 1.2 us search. A code selects
+its band for the supply and temperature of the search that found it. A code found at one end of the
+temperature range and used at the other, or carried across the supply range, can leave 360 or
+440 MHz outside 0.8 to 1.2 V control, so a stored or held code must be replaced by a new search
+once supply or temperature has moved. band_ovr holds the search in reset as pd does, so when it
+falls, done drops and a whole new search runs. done never reports a code that no whole search
+selected. band_err flags a search that ran out of codes at either end, where the ring is too slow
+at code 7 or too fast at code 0 for the search to reach its target.
 
 In power-down the V-to-I branch is opened by a series switch, the mirror is switched off and vbref
 is clamped to vss, and the reference is gated off inside the logic.
@@ -311,5 +314,10 @@ draw different noise. A longer STEP_NS runs faster, but it quantises the edges t
   tt_1v80_27c and ss_1v62_m20c; `make crossings` adds ten samples at three crossings, outside CI
   (`doc/crossings.rst`).
 - The per-device noise split ran at tt_1v80_27c only.
+- Coverage of 360 to 440 MHz is judged only in the band that a search found at the same supply
+  and temperature, with the control at 1.0 V during that search. The pushing bench carries the
+  found code across the supply, but at 1.0 V control only. The coverage of a stored code carried
+  to another supply or temperature, and of a band searched with the control off 1.0 V, is not
+  measured in the sign-off.
 - Supply pushing is judged only by the project's stretch row pushing_local, and was run once at
   each corner with the code that the search found. No mismatch samples were run for it.
