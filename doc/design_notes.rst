@@ -486,6 +486,34 @@ at least 30 for the points where code 7 loses 440 MHz, so ERR_LOW is now 30, and
 testbench, the logic bench and its too-slow parameter set follow. ERR_HIGH stays 38 (see
 doc/band_plan.rst).
 
+Band code away from its search
+------------------------------
+
+Each code is picked for the frequency at the supply and temperature of its own search, with the
+control at 1.0 V, and the landing window leaves no room for either to move. The frequency of a
+fixed code drifts with temperature and supply by more than the window's margin, and an error in
+the 1.0 V hold shifts the landing point by the tuning gain times that error. Three one-off runs
+of edited copies of the sweep bench, on the extracted core at commit 8c953b1 and outside the
+sign-off, show it (``signoff sim benches/crossings.toml sweep --corner C --samples 0 -j 1``):
+
+======================================  ============  ====  =========  =========
+case                                    used at       code  f 0.8 V    f 1.2 V
+======================================  ============  ====  =========  =========
+code of a search at ss_1v98_m20c, held  ss_1v98_85c   5     271.7 MHz  427.0 MHz
+code of a search at ff_1v62_m20c, held  ff_1v98_m20c  1     204.2 MHz  434.1 MHz
+search with the control at 0.95 V       tt_1v98_85c   7     360.7 MHz  528.5 MHz
+======================================  ============  ====  =========  =========
+
+The held codes are those that ``make crossings`` found at commit dca0b2d
+(``doc/crossings_extracted.rst``), whose cells, layouts and logic differ from 8c953b1 only in
+comments. They were applied through band_ovr from the
+start of the bench, with band_in tied to the code. The third copy holds vsrc at 0.95 V until
+1260 ns, and its corner (tt, 1.98 V, 85 C, typical passives) was added to a copy of
+``benches/crossings.toml``. The first two miss 440 MHz at 1.2 V by 13.0 and 5.9 MHz, and the third
+misses 360 MHz at 0.8 V by 0.7 MHz. The circuit is not changed. The datasheet says that a stored
+or held code must be replaced by a new search once supply or temperature has moved, and that the
+hold at 1.0 V has no allowance. Neither case is a bench of the sign-off.
+
 Drawn blocks
 ------------
 

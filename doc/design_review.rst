@@ -439,7 +439,7 @@ CI run named in the README, on the extracted core.
      - A code kept across supply or temperature, or searched with the control off 1.0 V, can miss 360 or 440 MHz.
      - medium
      - Not changed; the datasheet states both conditions.
-     - None; no bench measures coverage in either case.
+     - One-off sweep copies (design notes): 427.0, 434.1 and 360.7 MHz.
 
 Run times
 ---------

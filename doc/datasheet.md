@@ -41,7 +41,7 @@ between frames.
 |---|---|
 | supply | 1.62 to 1.98 V |
 | temperature | -20 to 85 C |
-| control in use | 0.8 to 1.2 V, held at 1.0 V during the band search. The band plan leaves no allowance for an error in this voltage: held at 0.95 V, the search was seen to select a band at tt, 1.98 V, 85 C that misses 360 MHz at 0.8 V. |
+| control in use | 0.8 to 1.2 V, held at 1.0 V during the band search. The band plan leaves no allowance for an error in this voltage: held at 0.95 V at tt, 1.98 V, 85 C, the search selects code 7, which gives 360.7 MHz at 0.8 V (one-off run, extracted core, `doc/design_notes.rst`, Band code away from its search). |
 | reference | 50 MHz |
 | output load | divider input, two sky130_fd_sc_hd__dfxtp_1 clock pins and 20 fF of wire, on a supply of its own |
 
@@ -71,10 +71,12 @@ stored a code from an earlier search can use this to wake without the 1.2 us sea
 its band for the supply and temperature of the search that found it. A code found at one end of the
 temperature range and used at the other, or carried across the supply range, can leave 360 or
 440 MHz outside 0.8 to 1.2 V control, so a stored or held code must be replaced by a new search
-once supply or temperature has moved. band_ovr holds the search in reset as pd does, so when it
-falls, done drops and a whole new search runs. done never reports a code that no whole search
-selected. band_err flags a search that ran out of codes at either end, where the ring is too slow
-at code 7 or too fast at code 0 for the search to reach its target.
+once supply or temperature has moved. For example, code 5, which the search selects at ss, 1.98 V
+and -20 C, gives only 427.0 MHz at 1.2 V control at 85 C (one-off run, extracted core,
+`doc/design_notes.rst`, Band code away from its search). band_ovr holds the search in reset as pd
+does, so when it falls, done drops and a whole new search runs. done never reports a code that no
+whole search selected. band_err flags a search that ran out of codes at either end, where the ring
+is too slow at code 7 or too fast at code 0 for the search to reach its target.
 
 In power-down the V-to-I branch is opened by a series switch, the mirror is switched off and vbref
 is clamped to vss, and the reference is gated off inside the logic.
@@ -318,6 +320,7 @@ draw different noise. A longer STEP_NS runs faster, but it quantises the edges t
   and temperature, with the control at 1.0 V during that search. The pushing bench carries the
   found code across the supply, but at 1.0 V control only. The coverage of a stored code carried
   to another supply or temperature, and of a band searched with the control off 1.0 V, is not
-  measured in the sign-off.
+  measured in the sign-off. Three one-off runs of these cases are in `doc/design_notes.rst`
+  (Band code away from its search).
 - Supply pushing is judged only by the project's stretch row pushing_local, and was run once at
   each corner with the code that the search found. No mismatch samples were run for it.
